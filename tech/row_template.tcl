@@ -1,0 +1,199 @@
+# ROW TEMPLATE
+# Every layout script sources this file inside Magic started with the kit's
+# magicrc. All figures are in microns.
+
+namespace eval hv33 {
+    # SITE AND RAILS
+    variable site_width 0.48
+    variable row_height 5.04
+    variable rail_width 0.44
+
+    # TRACKS
+    variable m1_pitch 0.42
+    variable m1_offset 0.21
+    variable m2_pitch 0.48
+    variable m2_offset 0.24
+
+    # WELL, IMPLANT AND DEVICE BANDS
+    variable nwell_bottom 1.89   ;# NMOS top plus NW.d1
+    variable nwell_over 0.31     ;# NWell beyond the VDD edge
+    variable nmos_bottom 0.27    ;# Gat.c end cap plus half of Gat.b below the active
+    variable nmos_top 1.27
+    variable pmos_bottom 2.51    ;# NWell bottom plus NW.c1
+    variable pmos_top 4.71       ;# at least NW.c1 minus nwell_over below the VDD edge
+    variable side_margin 0.105   ;# active to cell side, half of Act.b
+    variable metal_margin 0.11   ;# signal Metal1 to cell side, half of M1.e
+
+    # RULES USED BY THE DRAWING PROCEDURES
+    variable cut 0.16            ;# Cnt.a
+    variable cut_space 0.18      ;# Cnt.b
+    variable active_over_cut 0.07 ;# Cnt.c
+    variable cut_to_gate 0.11    ;# Cnt.f
+    variable gate_space 0.25     ;# Gat.b1
+    variable poly_end 0.18       ;# Gat.c
+    variable poly_over_cut 0.07  ;# Cnt.d
+    variable metal_end 0.05      ;# M1.c1
+    variable metal_to_rail 0.22  ;# M1.e, the rails are wider than 0.3 um
+
+    variable cell ""
+    variable width 0
+    variable hints {}
+}
+
+proc hv33::um {value} {
+    return [format "%.3fum" $value]
+}
+
+proc hv33::rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Mask hints are collected and set once when the cell is finished.
+proc hv33::hint {mask x1 y1 x2 y2} {
+    variable hints
+    dict lappend hints $mask [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+# Start a cell of the given number of sites, with its rails, well and masks.
+# The rails' ports are numbered after the cell's signal ports.
+proc hv33::begin {name sites signals {class CORE}} {
+    variable cell $name
+    variable site_width
+    variable row_height
+    variable rail_width
+    variable nwell_bottom
+    variable nwell_over
+    variable width [expr {$sites * $site_width}]
+    variable hints {}
+
+    drc off
+    cellname create $name
+    load $name
+    box 0um 0um [um $width] [um $row_height]
+    property FIXED_BBOX [box values]
+    property LEFclass $class
+    property LEFsite hv33Site
+    property LEFsymmetry "X Y"
+
+    set half [expr {$rail_width / 2.0}]
+    rect metal1 0 -$half $width $half
+    rect metal1 0 [expr {$row_height - $half}] $width [expr {$row_height + $half}]
+    pin VDD 0 [expr {$row_height - $half}] $width [expr {$row_height + $half}] inout power [expr {$signals + 1}]
+    pin VSS 0 -$half $width $half inout ground [expr {$signals + 2}]
+
+    rect nwell 0 $nwell_bottom $width [expr {$row_height + $nwell_over}]
+    hint THKOX 0 0 $width $row_height
+}
+
+# pSD over the whole width, from the NWell edge to the VDD edge. Magic adds
+# pSD.i1 around each PMOS gate beyond that edge. Cells with an n-tap draw their own.
+proc hv33::psd_band {} {
+    variable width
+    variable nwell_bottom
+    variable row_height
+    hint PSD 0 $nwell_bottom $width $row_height
+}
+
+# A labelled Metal1 port. The label covers the whole pin shape.
+proc hv33::pin {name x1 y1 x2 y2 class use index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint metal1
+    label $name c metal1
+    port make $index
+    port class $class
+    port use $use
+}
+
+# A row of transistors on one active. kind is n or p; items run from left to
+# right: c for a source or drain contact, g for a gate of length L (g0.45),
+# and - for a shared diffusion without contact between two gates.
+# Contacts reach from cut_low to cut_high, clipped to the active.
+# Returns a dictionary: the gates' left and right edges and the contacts' cut
+# edges, as lists in item order.
+proc hv33::active {kind x y w items {cut_low ""} {cut_high ""}} {
+    variable cut
+    variable active_over_cut
+    variable cut_to_gate
+    variable gate_space
+    variable poly_end
+
+    set diff [expr {$kind eq "n" ? "hvndiff" : "hvpdiff"}]
+    set fet [expr {$kind eq "n" ? "hvnfet" : "hvpfet"}]
+    set contact [expr {$kind eq "n" ? "hvndc" : "hvpdc"}]
+    set low [expr {$cut_low eq "" ? $y + $active_over_cut : max($cut_low, $y + $active_over_cut)}]
+    set high [expr {$cut_high eq "" ? $y + $w - $active_over_cut : min($cut_high, $y + $w - $active_over_cut)}]
+
+    set gates {}
+    set cuts {}
+    set at $x
+    set previous ""
+    foreach item $items {
+        switch -glob -- $item {
+            c {
+                set start [expr {$previous eq "" ? $at + $active_over_cut : $at + $cut_to_gate}]
+                lappend cuts [list $start [expr {$start + $cut}]]
+                set at [expr {$start + $cut}]
+            }
+            g* {
+                set length [string range $item 1 end]
+                if {$previous eq "c"} {
+                    set start [expr {$at + $cut_to_gate}]
+                } elseif {$previous eq "-"} {
+                    set start [expr {$at + $gate_space}]
+                } else {
+                    set start $at
+                }
+                lappend gates [list $start [expr {$start + $length}]]
+                set at [expr {$start + $length}]
+            }
+            - {
+            }
+            default {
+                error "unknown active item $item"
+            }
+        }
+        set previous [string index $item 0]
+    }
+    set right [expr {$previous eq "c" ? $at + $active_over_cut : $at}]
+
+    rect $diff $x $y $right [expr {$y + $w}]
+    foreach gate $gates {
+        lassign $gate left gate_right
+        rect $fet $left $y $gate_right [expr {$y + $w}]
+        rect poly $left [expr {$y - $poly_end}] $gate_right $y
+        rect poly $left [expr {$y + $w}] $gate_right [expr {$y + $w + $poly_end}]
+    }
+    foreach pair $cuts {
+        lassign $pair left cut_right
+        rect $contact $left $low $cut_right $high
+    }
+    return [dict create gates $gates cuts $cuts right $right low $low high $high]
+}
+
+# A poly contact centred at (x, y) with its poly pad and Metal1.
+proc hv33::poly_contact {x y} {
+    variable cut
+    variable poly_over_cut
+    variable metal_end
+    set half [expr {$cut / 2.0}]
+    set pad [expr {$half + $poly_over_cut}]
+    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect pc [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Write the layout views into build/.
+proc hv33::finish {} {
+    variable cell
+    variable hints
+    dict for {mask rectangles} $hints {
+        property dimension MASKHINTS_$mask {*}$rectangles
+    }
+    select top cell
+    set home [pwd]
+    cd build/mag
+    save $cell
+    cd $home
+    gds write build/gds/$cell.gds
+    quit -noprompt
+}
