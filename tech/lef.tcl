@@ -1,8 +1,7 @@
-# Writes build/lef/$CELL.lef from build/mag/$CELL.mag.
 set cell $env(CELL)
 drc off
 addpath build/mag
 load $cell
 select top cell
-lef write build/lef/$cell.lef -toplayer
+lef write build/mag/$cell.lef
 quit -noprompt

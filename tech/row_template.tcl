@@ -1,7 +1,4 @@
-# ROW TEMPLATE
-# Every layout script sources this file inside Magic started with the kit's
-# magicrc. All figures are in microns.
-
+# All figures are in microns.
 namespace eval hv33 {
     # SITE AND RAILS
     variable site_width 0.48

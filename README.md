@@ -1,0 +1,62 @@
+# hv33
+
+hv33 is a library of 3.3 V standard cells drawn with the thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). Its first user is the digital front of a radiation-tolerant laser transmitter: a PRBS7 generator, a 2:1 serialiser and a balanced output driver at 622 Mbps.
+
+Each cell has an xschem schematic and a Magic Tcl layout script that sources the row template in `tech/row_template.tcl`. The layouts, schematic netlists and LEF abstracts are built from these sources into `build/`. The LEF files in `lef/` are committed copies, and the sign-off compares them with the rebuilt ones.
+
+## Cells
+
+| cell | function | sites | built |
+|---|---|---|---|
+| hv33_inv_1 | Y = !A | 3 | yes |
+| hv33_tap | NWell tie to VDD, substrate tie to VSS | 2 | yes |
+| hv33_fill_1, hv33_fill_2 | rail, well and implant continuity | 1, 2 | yes |
+| hv33_endcap | closes NWell, pSD and ThickGateOx at a row end | 2 | yes |
+
+The flip-flop, latch, MUX2, XOR2, output driver, buffers and tie are not built yet. `signoff/pending` lists each of them and every other open item.
+
+## Set-up
+
+Build every view (schematic netlists, layouts and LEF) into `build/`:
+
+    make all
+
+Run the project's own tests, which end with a line `N passed, N failed`:
+
+    make test
+
+The pre-layout fanout-of-four bench of the inverter runs with `make fo4`. `make update-lef` copies rebuilt abstracts over the committed ones after a layout change.
+
+## Sign-off
+
+The library is signed off with the command `signoff`, which the project needs beside the tools below:
+
+    signoff run signoff/hv33.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing check is on the list of open items in `signoff/pending`. `.ci/run` builds everything, runs the tests and benches, runs the whole sign-off, prints the open items and the minutes each stage took.
+
+## Tools
+
+| tool | used for | where it comes from |
+|---|---|---|
+| signoff | sign-off of the library | the machine image |
+| Magic 8.3 | layouts, GDS and LEF | the machine image; Debian serves no Magic package |
+| xschem 3.4.7 | schematics and their netlists | the machine image; Debian's xschem 3.4.4 is not used |
+| ngspice 45 | benches | the machine image; Debian's ngspice 44 is not used |
+| KLayout 0.30 | the kit's DRC decks, through signoff | the machine image |
+| Netgen | LVS, through signoff | the machine image |
+| Tcl 8.6, GNU make, rsync | scripts, build, lock copy | Debian packages tcl8.6, make and rsync |
+
+The process kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`). xschem needs a `~/.xschem` folder to exist, or some netlist runs that start together write nothing, so create it before `make all`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/NAME/ | NAME.sch, NAME.sym where needed, NAME.tcl |
+| tech/ | row template, site LEF, tracks, xschemrc, LEF post-processing |
+| lef/ | committed LEF abstracts |
+| benches/ | SPICE benches and their Tcl checks |
+| signoff/ | sign-off configuration, locked limits, open items |
+| tests/ | the project's tests, their inputs in tests/cases/ |
+| doc/ | row template, design review |
