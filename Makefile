@@ -18,16 +18,19 @@ lef: $(CELLS:%=build/lef/%.lef)
 
 # SCHEMATIC NETLISTS
 build/netlist/%.spice: cells/$$*/$$*.sch tech/xschemrc | build/netlist
+	rm -f $@
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $< > build/netlist/$*.log 2>&1
 	grep -q '^\.subckt $* ' $@
 
 # LAYOUTS
 build/gds/%.gds build/mag/%.mag &: cells/$$*/$$*.tcl tech/row_template.tcl | build/gds build/mag
+	rm -f build/gds/$*.gds build/mag/$*.mag
 	$(MAGIC) $< < /dev/null > build/mag/$*.log 2>&1
 	test -s build/gds/$*.gds
 
 # LEF: Magic's abstract, reduced to metal pins
 build/lef/%.lef: build/mag/%.mag tech/lef.tcl tech/lef_pins.tcl | build/lef
+	rm -f $@ build/mag/$*.lef
 	CELL=$* $(MAGIC) tech/lef.tcl < /dev/null > build/lef/$*.log 2>&1
 	tclsh tech/lef_pins.tcl build/mag/$*.lef $@ "make lef (Magic lef write on cells/$*/$*.tcl, then tech/lef_pins.tcl)"
 

@@ -1,0 +1,109 @@
+Design review
+=============
+
+hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, and the txfront block is its first user. Rows 1 to 16 are the findings of the Design review of the hv33 plan, numbered as there, and rows S1 to S3 come from a second review of the plan and have not been simulated yet. A test that is not built yet is named with the key of its row in ``signoff/pending``. Only ``signoff run signoff/hv33.toml``, the stage times that ``.ci/run`` prints and the inverter's pre-layout fanout-of-four bench (``benches/hv33_inv_1_fo4.sp``, run by ``make fo4``) exist and run today, and the bench answers no finding of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 31 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Yosys cannot map the block onto a library with only an inverter, XOR2, MUX2 and flip-flops, because ABC fails on it.
+     - high
+     - ``synth -noabc``, dfflibmap and a techmap of ``$_NOT_``, ``$_XOR_``, ``$_XNOR_`` and ``$_MUX_`` onto hv33 cells. The script fails if an internal ``$_`` cell is left.
+     - Synthesis run in CI and an RTL case that leaves an ``$_AND_``, which must fail. Not built yet (``plan:block:txfront``).
+   * - 2
+     - The falling-edge retiming flip-flop needs about 1.7 ns at ss against half a period of 1.608 ns, so 622 Mbps fails at ss.
+     - high
+     - A latch transparent while CLK is low (hv33_dlxtn_1) holds the odd bit, so the path gets a whole period. The timing table uses the measured FO4.
+     - PRBS bench at ss, rate search and OpenSTA on the routed block. Not built yet (``plan:bench:prbs``, ``plan:bench:rate``, ``plan:check:rate_cross_check``).
+   * - 3
+     - A 10 us retention transient cannot expose a cut feedback, because leakage of 8.7 to 21.8 pA/um takes about 3 ms to move a floating node to mid-rail.
+     - high
+     - The bench takes the DC operating point for each stored value with the clock held high and low, D opposite and ``.nodeset`` at the stored value. A cut node settles near 1.06 V and Q flips.
+     - Spec dff_retention and the feedback-cut fault. Not built yet (``hv33:spec:dff_retention``, ``plan:bench:retention``, ``plan:fault:dff_feedback_cut``).
+   * - 4
+     - For 90 % swing into 2 kOhm at ss the output driver needs about 40 um of PMOS a side, so it is about 32 um wide and wider than the tap pitch.
+     - high
+     - Tie columns at both ends and between the halves. The driver is placed as a fixed instance before taps are inserted.
+     - Spec outdrv_swing at ss, signoff DRC of the driver and the tap-pitch check with a case 20 um plus one site apart. Not built yet (``hv33:spec:outdrv_swing``, ``plan:cell:hv33_outdrv``, ``plan:check:tap_pitch``).
+   * - 5
+     - The planned block used no tie and no buffer, so the ``routed`` check fails.
+     - medium
+     - Clock and reset buffers, and the tie in the lock-up detector (row 8).
+     - Signoff ``routed`` and a check in the OpenROAD script that every library cell is instantiated. Not built yet (``hv33:routed``, ``plan:block:txfront``).
+   * - 6
+     - The plan's own estimates add up to about 107 minutes of CI on two cores, against a limit of 60 minutes.
+     - medium
+     - Stages run in parallel, each fault rebuilds only its own cell, and ``.ci/run`` prints each stage's time.
+     - In part. ``.ci/run`` prints each stage's time in minutes. The two-core budget is not measured yet (``plan:ci:two_core_budget``).
+   * - 7
+     - Bits sampled at fixed times from the clock read the previous bit at ss, where the clock-to-output delay of about 1.2 ns exceeds half a bit (0.804 ns).
+     - high
+     - Samples are placed from the first falling crossing of Y and YN after reset release (the start of bit 8 from the all-ones state) and compared strictly.
+     - Bit-compare tests with output delays of 0.3, 0.8 and 1.5 bits and with one bit dropped after the marker. Not built yet (``plan:check:bit_compare``).
+   * - 8
+     - One upset, or a power-up without reset, can leave the generator in its lock-up state until the next reset.
+     - medium
+     - A registered lock-up detector (six MUX2 as an AND, with A0 tied low) reloads the start state through the registers' reset.
+     - Specs lockup_recovery and lockup_bits from the lock-up state on the extracted block, and the same case on the RTL in Icarus. Not built yet (``plan:bench:lockup``, ``plan:config:txfront``, ``plan:block:txfront``).
+   * - 9
+     - Reset released at a fixed time can race a clock edge, and a rate search that keeps the highest pass can hide a failing lower rate.
+     - medium
+     - Reset is released at a falling clock edge. The highest rate is the highest at which it and every lower rate pass.
+     - Rate-search test with pass, fail, pass in both orders, and a PRBS run with the clock held low during reset. Not built yet (``plan:check:rate_search``, ``plan:bench:prbs``).
+   * - 10
+     - A one-site (0.48 um) fill or tap checked alone breaks TGO.f (0.86 um) and NW.a (0.62 um).
+     - low
+     - The tap is two sites wide, and hv33_fill_1 is legal only between other cells.
+     - ``signoff run signoff/hv33.toml``, checks drc and abutment, run on every cell (hv33_inv_1, hv33_tap two sites, hv33_fill_1, hv33_fill_2, hv33_endcap two sites) between taps and endcaps in CI.
+   * - 11
+     - A block schematic written from the routed database is derived from the layout, so a connection made by place and route would appear on both sides of LVS.
+     - medium
+     - Yosys writes the block schematic from the synthesised netlist. The OpenROAD script never buffers, resizes or rewires.
+     - LVS of the txfront configuration against that schematic. Not built yet (``plan:config:txfront``, ``plan:block:txfront``).
+   * - 12
+     - Characterisation with 7 by 7 constraint tables and bisection to 1 ps takes 3,822 runs a corner for the flip-flop alone, 28 to 96 minutes as one serial job.
+     - high
+     - 3 by 3 constraint tables, each bisection inside one ngspice process starting from its neighbour's answer (8 steps), and table points spread over the cores.
+     - Stage time of the characteriser in ``.ci/run`` and a characteriser test of the bisection limits. Not built yet (``plan:check:characteriser``, ``plan:view:liberty``, ``plan:ci:two_core_budget``).
+   * - 13
+     - A row that ends in a logic cell leaves too little NWell and ThickGateOx beyond its last active for NW.c1 and TGO.a, and the top row's NWell passes the edge by only 0.31 um.
+     - high
+     - hv33_endcap, two sites, at both ends of every row. Every PMOS active lies at least 0.31 um below the VDD edge.
+     - In part. ``signoff run signoff/hv33.toml`` checks drc and abutment of every cell between taps and endcaps in CI, and hv33_endcap exists. The routed block's DRC is not run yet (``hv33:routed``).
+   * - 14
+     - With a high level of 0.92 VDD the nominal crossing is 46 %, so a rise 11 ps late at ss, or a fall more than 28 % faster than the rise, breaks the 40 % crossing row while the skew row still allows 50 ps.
+     - medium
+     - Y and YN within 10 ps on either edge, and a pull-down sized for a fall about 1.3 times slower than the rise.
+     - Specs outdrv_cross_low and outdrv_cross_high at ss, and a test of the crossing measure with the rise 15 ps late, which must fail. Not built yet (``hv33:spec:outdrv_cross_low``, ``hv33:spec:outdrv_cross_high``, ``plan:check:outdrv_figures``).
+   * - 15
+     - The plan's highest rates were 1.6 times too high, because it read the retiming path of 1.0 and 1.5 ns as allowing 1.6 and 1.07 Gbps, where the bound of one bit time gives 1.0 Gbps and 667 Mbps.
+     - medium
+     - The timing table was redone with the latch and the measured FO4. The rate list steps by 50 Mbps from 550 to 1050 Mbps, and 1244 Mbps needs a shorter state loop and a 4:1 serialiser.
+     - Rate search and its OpenSTA cross-check. Not built yet (``plan:bench:rate``, ``plan:check:rate_cross_check``).
+   * - 16
+     - A 127-bit block run of about 220 ns takes 14 minutes at a 1 ps step, and the rate list at three corners about 264 CPU minutes.
+     - medium
+     - A maximum step of 10 ps, bits read by ``.meas`` at fixed sample times, rate runs in parallel and the measured time per corner recorded.
+     - Stage times of the block benches in ``.ci/run``. Not built yet (``plan:bench:prbs``, ``plan:bench:rate``, ``plan:ci:two_core_budget``).
+   * - S1
+     - The generator advances two steps a clock and 127 is odd, so the output repeats only after 254 bits. A 127-bit compare from the all-ones start visits every other generator state, and a slow path or detector pulse met only in the others goes unseen.
+     - medium
+     - Compare 254 consecutive bits with the RTL model at 622 Mbps and at the highest rate, at every corner.
+     - PRBS bench. Not built yet (``plan:bench:prbs``).
+   * - S2
+     - A static AND-OR multiplexer can dip for 150 to 225 ps when S switches with A0 = A1 = 1. The driver passes the dip on as a false pulse between equal bits, which centre sampling does not see.
+     - medium
+     - hv33_mux2_1 must hold Y when S switches with A0 equal to A1. The PRBS bench counts exactly as many Y and YN crossings after the marker as the model has transitions.
+     - The MUX2 cell and the crossing count of the PRBS bench. Not built yet (``plan:cell:hv33_mux2_1``, ``plan:bench:prbs``).
+   * - S3
+     - Swing, edge, skew and crossing are specified only on the hv33_outdrv cell at tt and ss. In the block an x1 MUX2 drives it with slower, unequal edges through Metal1 rails with supply resistance, which leaves the crossing and the 90 % swing almost no margin by the plan's own figures, and ff is never measured.
+     - high
+     - Measure the same figures on Y and YN of the extracted txfront with the stated loads and supply resistance, at tt, ss and ff, against the same limits.
+     - Output bench of the extracted txfront. Not built yet (``plan:bench:txfront_outputs``).
