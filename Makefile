@@ -9,6 +9,7 @@ XSCHEM := xschem -n -s -q -x --rcfile tech/xschemrc --tcl 'set undo_type memory;
 
 .PHONY: all netlists layouts lef update-lef fo4 study test clean
 .SECONDEXPANSION:
+.SECONDARY:
 
 all: netlists layouts lef
 

@@ -40,6 +40,7 @@ proc run {args} {
         if {$status eq "CHILDSTATUS"} {
             set code [lindex [dict get $options -errorcode] 2]
         }
+        regsub {\n?child process exited abnormally$} $output "" output
     }
     return [list $code $output]
 }
