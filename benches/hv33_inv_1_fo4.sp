@@ -1,9 +1,8 @@
 * hv33_inv_1 fanout-of-four delay, pre-layout
 
-* Runs in build/fo4/CORNER, where make fo4 writes .spiceinit and corner.sp
-* (the .lib section, vsupply and temperature of the corner).
+* Runs in build/fo4/RUN, where make fo4 writes .spiceinit and corner.sp (the
+* .lib section, vsupply, temperature and the inverter's netlist of the run).
 .include corner.sp
-.include build/netlist/hv33_inv_1.spice
 
 * SUPPLIES
 Vdd vdd 0 {vsupply}

@@ -125,7 +125,8 @@ case fo4_waveform_run {
     write_file $run_folder/corner.sp [join [list \
         ".lib \"\$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib\" mos_tt" \
         ".param vsupply = $supply" \
-        ".temp 25" ""] \n]
+        ".temp 25" \
+        ".include build/netlist/hv33_inv_1.spice" ""] \n]
     write_file $run_folder/commands "run\nwrdata fo4.txt v(a) v(y)\nquit\n"
 
     # ngspice reads .spiceinit from the current folder, and -i keeps it
