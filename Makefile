@@ -66,6 +66,17 @@ fo4: build/netlist/hv33_inv_1.spice build/gds/hv33_inv_1.gds lef/hv33_inv_1.lef
 	cat build/fo4/tt/report.txt build/fo4/ss/report.txt build/fo4/tt_extracted/report.txt > build/fo4/report.txt || status=1; \
 	exit $$status
 
+# PLACEMENT STUDY
+# Magic exits with 0 when the script stops on an error, so an old GDS is
+# removed first and a missing one fails.
+study: build/gds/hv33_dfrtp_placement.gds build/gds/hv33_inv_1.gds build/gds/hv33_tap.gds build/gds/hv33_endcap.gds
+	$(or $(PYTHON_EXE),python3) tech/row_check.py hv33_inv_1 hv33_inv_1 hv33_dfrtp_placement hv33_inv_1
+
+build/gds/hv33_dfrtp_placement.gds: tech/dfrtp_placement.tcl tech/row_template.tcl | build/gds build/mag
+	rm -f $@
+	$(MAGIC) tech/dfrtp_placement.tcl < /dev/null > build/mag/hv33_dfrtp_placement.log 2>&1
+	test -s $@
+
 test:
 	tclsh tests/run.tcl
 

@@ -18,6 +18,7 @@ namespace eval hv33 {
     variable nmos_top 1.27
     variable pmos_bottom 2.51    ;# NWell bottom plus NW.c1
     variable pmos_top 4.71       ;# at least NW.c1 minus nwell_over below the VDD edge
+    variable psd_over 0.07       ;# pSD beyond the VDD edge, pmos_top plus pSD.i1
     variable side_margin 0.105   ;# active to cell side, half of Act.b
     variable metal_margin 0.11   ;# signal Metal1 to cell side, half of M1.e
 
@@ -83,13 +84,16 @@ proc hv33::begin {name sites signals {class CORE}} {
     hint THKOX 0 0 $width $row_height
 }
 
-# pSD over the whole width, from the NWell edge to the VDD edge. Magic adds
-# pSD.i1 around each PMOS gate beyond that edge. Cells with an n-tap draw their own.
+# pSD over the whole width, from the NWell edge to just past the VDD edge.
+# Magic grows pSD.i1 around each PMOS gate to that height anyway, and two
+# such bumps side by side in a row with an open VDD edge break pSD.b.
+# Cells with an n-tap draw their own.
 proc hv33::psd_band {} {
     variable width
     variable nwell_bottom
     variable row_height
-    hint PSD 0 $nwell_bottom $width $row_height
+    variable psd_over
+    hint PSD 0 $nwell_bottom $width [expr {$row_height + $psd_over}]
 }
 
 # A labelled Metal1 port. The label covers the whole pin shape.

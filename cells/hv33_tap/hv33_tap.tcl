@@ -21,6 +21,6 @@ hv33::rect metal1 0.255 3.63 0.705 $hv33::row_height
 hv33::hint PSD 0 $hv33::nwell_bottom 0.96 3.58
 hv33::hint PSD 0 3.58 0.155 4.73
 hv33::hint PSD 0.805 3.58 0.96 4.73
-hv33::hint PSD 0 4.73 0.96 $hv33::row_height
+hv33::hint PSD 0 4.73 0.96 [expr {$hv33::row_height + $hv33::psd_over}]
 
 hv33::finish

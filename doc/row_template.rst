@@ -1,0 +1,160 @@
+Row template
+============
+
+Every hv33 layout script sources ``tech/row_template.tcl``, which draws the
+rails, the NWell, the pSD band and the ThickGateOx of a cell and holds the
+numbers below. A cell is a whole number of sites wide and is drawn once; rows
+are flipped so that neighbouring rows share a rail.
+
+Numbers
+-------
+
+Coordinates are in um from the cell's lower left corner. Rules are those of
+the SG13G2 Layout Rules (Physical Layer Design Rules and Latch-up Rules).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 48
+
+   * - item
+     - value
+     - rule or reason
+   * - SITE hv33Site
+     - 0.48 by 5.04, CLASS CORE, SYMMETRY Y
+     - width is the Metal2 pitch of the kit's technology LEF, height is
+       12 Metal1 pitches of 0.42
+   * - cell width
+     - a whole number of sites
+     - hv33_inv_1 is 3 sites (1.44), tap and endcap 2, fills 1 and 2
+   * - rails
+     - Metal1, 0.44 wide, centred on the bottom (VSS) and top (VDD) edge
+     - half of each rail lies in the cell, so flipped rows share one rail
+   * - signal Metal1 to rail
+     - 0.22 at least
+     - M1.e (0.22), since the rail is wider than 0.3
+   * - signal Metal1 to cell side
+     - 0.11 at least
+     - half of M1.e, so two neighbours keep 0.22
+   * - Metal1 tracks
+     - horizontal, pitch 0.42, offset 0.21
+     - ``tech/tracks.tcl`` gives them to OpenROAD with make_tracks
+   * - Metal2 tracks
+     - vertical, pitch 0.48, offset 0.24
+     - as above
+   * - signal pins
+     - Metal1, each holding a Via1 at two or more Metal2 track crossings
+     - a Via1 of 0.19 needs 0.01 and 0.05 of Metal1 around it (V1.c, V1.c1)
+   * - NMOS active
+     - from 0.27 to 1.27 (Wn up to 1.0)
+     - 0.27 is Gat.c (0.18) of poly end cap plus half of Gat.b (0.18), and
+       TGO.a (0.27) at the block's lower edge
+   * - NWell
+     - from 1.89 to 5.35, over the whole width
+     - NW.d1 (0.62) above the NMOS top; 0.31 past the VDD edge merges with
+       the flipped row above
+   * - PMOS active
+     - from 2.51 to 4.71 (Wp up to 2.2)
+     - NW.c1 (0.62) above the NWell edge; at least 0.31 below the VDD edge,
+       because the top row's NWell passes that edge by only 0.31 and NW.c1
+       asks 0.62
+   * - pSD
+     - from 1.89 to 5.11 (0.07 past the VDD edge), over the whole width
+     - pSD.j1 (0.40) from the NMOS gates holds with 0.62; pSD.i1 (0.40)
+       around a PMOS gate at 4.71 reaches 5.11, and Magic grows it there
+       anyway, so a band that stopped at the edge would leave two such bumps
+       of neighbouring cells closer than pSD.b (0.31) in a row whose VDD edge
+       is open
+   * - ThickGateOx
+     - over the whole cell, from Magic's mask hints
+     - TGO.e and TGO.f (0.86) hold at every abutment; Magic adds TGO.a
+       (0.27) around each thick active, past the cell side
+   * - active to cell side
+     - 0.105 at least
+     - half of Act.b (0.21)
+   * - taps
+     - row cells carry no ties; hv33_tap, 2 sites, every 20 of row
+     - no device is farther than 10 from a tie, half of LU.a and LU.b (20)
+   * - hv33_tap ties
+     - substrate tie 0.265 to 0.695 by 0.27 to 0.85; n-tap 0.185 to 0.775
+       by 3.61 to 4.70
+     - NW.f1 (0.62) and NW.e1 (0.62) from the NWell edges; pSD rings the
+       n-tap 0.03 off it (pSD.d1) and keeps half of pSD.a (0.155) at each
+       side; the substrate tie's pSD keeps pSD.d (0.18) from a neighbour's
+       NMOS and pSD.b (0.31) from the next tap's
+   * - row ends
+     - hv33_endcap, 2 sites, at both ends of every row
+     - an active 0.105 from a cell side needs NW.c1 (0.62) and TGO.a
+       (0.27) beyond it
+   * - one-site cells
+     - hv33_fill_1 only between other cells
+     - 0.48 is narrower than TGO.f (0.86) and NW.a (0.62)
+
+The thick-oxide minimum gate lengths are 0.45 for the NMOS (Gat.a3) and
+0.40 for the PMOS (Gat.a4), and gates on one active are at least 0.25
+apart (Gat.b1). A diffusion contact is a 0.16 cut with 0.07 of active
+around it (Cnt.c) and 0.11 from the gate (Cnt.f).
+
+How the numbers were checked
+----------------------------
+
+``signoff run signoff/hv33.toml`` places each row cell for its DRC between
+taps and endcaps (endcap, tap, cell, tap, endcap), and a fill, tap or endcap
+beside the inverter. Its abutment check lays every pair of row cells side by
+side in every flip, in rows that share both rails, with taps along them. Both
+run the kit's KLayout decks (the main deck and the maximal rule deck), and
+``.ci/run`` runs them whole on every change.
+
+hv33_inv_1 is drawn in full: a single-finger NMOS of 1.0 by 0.45 and PMOS of
+2.2 by 0.40, which fill their bands, the input on a poly contact between
+them, the output on a Metal1 strip that holds a Via1 on the Metal2 track at
+x = 1.20 at every Metal1 track from y = 0.63 to 4.41, and the input on a
+Metal1 bar that holds one at x = 0.24 and x = 0.72 on the Metal1 track at
+y = 1.89. It passes drc, abutment, lvs, pex, lef and original.
+
+``make study`` draws ``tech/dfrtp_placement.tcl``, the 26 transistors of a
+rising-edge flip-flop with asynchronous active-low reset placed in the
+template without signal wiring. It then lays three rows of endcap, tap, two
+inverters, the flip-flop placement, an inverter, tap and endcap: the middle
+row is flipped and shares the VDD rail with the lowest row and the VSS rail
+with the highest, whose VDD edge and the lowest row's VSS edge stay open, as
+at a block's edges. ``tech/row_check.py`` runs the kit's main and maximal
+decks on them and fails on any violation.
+
+.. list-table:: Transistors of the flip-flop placement (L 0.45 NMOS, 0.40 PMOS; W in um)
+   :header-rows: 1
+
+   * - stage
+     - NMOS
+     - PMOS
+   * - clock inverters, CLK to CKN to CKP
+     - 0.5, 0.5
+     - 1.1, 1.1
+   * - master transmission gate, D to A
+     - 0.5
+     - 1.1
+   * - master NAND of A and RESET_B
+     - 0.8, 0.8
+     - 0.9, 0.9
+   * - master feedback, weak, clocked
+     - 0.3, 0.3
+     - 0.5, 0.5
+   * - slave transmission gate
+     - 0.5
+     - 1.1
+   * - slave feedback NAND with RESET_B, weak, clocked
+     - 0.3, 0.3, 0.3
+     - 0.5, 0.5, 0.5
+   * - slave inverter
+     - 0.3
+     - 0.5
+   * - output inverter, to Q
+     - 1.0
+     - 2.2
+
+The placement is 25 sites (12.00) wide. The PMOS row sets the width with
+four diffusion strips and 19 poly contacts between the bands, and the widest
+devices fill their bands, so the 5.04 height, the NWell edge at 1.89, the
+PMOS band from 2.51 to 4.71 and the 0.105 side margin hold for the
+flip-flop. Both decks are clean on the three rows. With the pSD band stopped
+at the VDD edge, the same run reports two pSD.b violations between the two
+inverters of the highest row, which is why the band reaches 5.11.

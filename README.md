@@ -25,7 +25,7 @@ Run the project's own tests, which end with a line `N passed, N failed`:
 
     make test
 
-The pre-layout fanout-of-four bench of the inverter runs with `make fo4`. `make update-lef` copies rebuilt abstracts over the committed ones after a layout change.
+The fanout-of-four bench of the inverter, on its schematic at tt and ss and on its extracted layout at tt, runs with `make fo4`. `make study` places the transistors of a reset flip-flop in the row template and runs the kit's DRC decks on three rows of cells between taps and endcaps. `make update-lef` copies rebuilt abstracts over the committed ones after a layout change.
 
 ## Sign-off
 
