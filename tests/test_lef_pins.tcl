@@ -35,3 +35,21 @@ case lef_pins_wrong_arguments_fail {
     lassign [run tclsh $script $cases/poly_pin.lef] code
     expr {$code != 0}
 }
+
+case lef_pins_macro_without_pins_fails {
+    lassign [run tclsh $script $cases/no_pin.lef [scratch lef_pins_no_pin]/out.lef "make lef"] code
+    expr {$code != 0}
+}
+
+# Magic, given a cell it has no .mag for, would write an empty abstract.
+case lef_script_missing_layout_writes_nothing {
+    set folder [scratch lef_script_missing]
+    file mkdir $folder/build/mag
+    set home [pwd]
+    cd $folder
+    set env(CELL) absent
+    lassign [run magic -dnull -noconsole -rcfile $env(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+        $test_root/tech/lef.tcl < /dev/null] code output
+    cd $home
+    expr {![file exists $folder/build/mag/absent.lef] && [string match "*no build/mag/absent.mag*" $output]}
+}
