@@ -1,7 +1,7 @@
 Design review
 =============
 
-hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, and the txfront block is its first user. Rows 1 to 16 are the findings of the Design review of the hv33 plan, numbered as there, and rows S1 to S3 come from a second review of the plan and have not been simulated yet. A test that is not built yet is named with the key of its row in ``signoff/pending``. Only ``signoff run signoff/hv33.toml``, the stage times that ``.ci/run`` prints and the inverter's pre-layout fanout-of-four bench (``benches/hv33_inv_1_fo4.sp``, run by ``make fo4``) exist and run today, and the bench answers no finding of its own.
+hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, and the txfront block is its first user. Rows 1 to 16 are the findings of the Design review of the hv33 plan, numbered as there, and rows S1 to S3 come from a second review of the plan and have not been simulated yet. A test that is not built yet is named with the key of its row in ``signoff/pending``. Only ``signoff run signoff/hv33.toml``, the row template study (``make study``), the stage times that ``.ci/run`` prints and the inverter's fanout-of-four bench (``benches/hv33_inv_1_fo4.sp``, run by ``make fo4``) exist and run today, and the bench answers no finding of its own.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - A row that ends in a logic cell leaves too little NWell and ThickGateOx beyond its last active for NW.c1 and TGO.a, and the top row's NWell passes the edge by only 0.31 um.
      - high
      - hv33_endcap, two sites, at both ends of every row. Every PMOS active lies at least 0.31 um below the VDD edge.
-     - In part. ``signoff run signoff/hv33.toml`` checks drc and abutment of every cell between taps and endcaps in CI, and hv33_endcap exists. The routed block's DRC is not run yet (``hv33:routed``).
+     - In part. ``signoff run signoff/hv33.toml`` checks drc and abutment of every cell between taps and endcaps in CI. ``make study`` runs the kit's decks on three rows of cells that end in hv33_endcap, with the highest row's VDD edge and the lowest row's VSS edge open. The routed block's DRC is not run yet (``hv33:routed``).
    * - 14
      - With a high level of 0.92 VDD the nominal crossing is 46 %, so a rise 11 ps late at ss, or a fall more than 28 % faster than the rise, breaks the 40 % crossing row while the skew row still allows 50 ps.
      - medium
