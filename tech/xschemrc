@@ -1,4 +1,3 @@
-# The kit's xschemrc, with the project's cells on the library path.
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 append XSCHEM_LIBRARY_PATH :[file dirname [file dirname [file normalize [info script]]]]/cells
 set netlist_dir [pwd]/build/netlist
