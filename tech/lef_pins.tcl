@@ -25,6 +25,10 @@ set ended 0
 foreach line $lines {
     set words [regexp -all -inline {\S+} $line]
     set first [lindex $words 0]
+    # Magic still writes this statement of LEF 5.5, and OpenROAD warns on it.
+    if {$first eq "NOWIREEXTENSIONATPIN"} {
+        continue
+    }
     if {$first eq "MACRO"} {
         incr macros
     } elseif {$first eq "PIN"} {
