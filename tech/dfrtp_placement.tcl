@@ -22,8 +22,6 @@ namespace eval dff {
         N13 C       1.00 0.45   P13 C       2.20 0.40
     }
 
-    variable poly_to_active 0.07  ;# Gat.d
-    variable active_space 0.21    ;# Act.b
     variable landing 0.36         ;# Metal1 length that gives M1.d at 0.26 um width
     variable gate                 ;# name -> {left right}
     variable actives {}
@@ -108,7 +106,7 @@ proc dff::strip {kind segments} {
         set lead [expr {[lindex $items 0] eq "c" ? $hv33::active_over_cut + $hv33::cut + $hv33::cut_to_gate : 0}]
 
         if {$anchor eq "after"} {
-            set x [expr {[last_right $kind] + $dff::active_space}]
+            set x [expr {[last_right $kind] + $hv33::active_space}]
         } elseif {[lindex $anchor 0] eq "x"} {
             set x [lindex $anchor 1]
         } elseif {$anchor ne ""} {
@@ -166,9 +164,9 @@ proc dff::joint {kind previous previous_w x w} {
     if {$wide > $narrow} {
         lassign [band $kind $wide] bottom top
         if {$w > $previous_w} {
-            hv33::rect $diffusion [expr {$left + $dff::poly_to_active}] $bottom $x $top
+            hv33::rect $diffusion [expr {$left + $hv33::poly_to_active}] $bottom $x $top
         } else {
-            hv33::rect $diffusion $left $bottom [expr {$x - $dff::poly_to_active}] $top
+            hv33::rect $diffusion $left $bottom [expr {$x - $hv33::poly_to_active}] $top
         }
     }
 

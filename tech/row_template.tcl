@@ -27,6 +27,8 @@ namespace eval hv33 {
     variable cut_space 0.18      ;# Cnt.b
     variable active_over_cut 0.07 ;# Cnt.c
     variable cut_to_gate 0.11    ;# Cnt.f
+    variable active_space 0.21   ;# Act.b
+    variable poly_to_active 0.07 ;# Gat.d
     variable gate_space 0.25     ;# Gat.b1
     variable poly_end 0.18       ;# Gat.c
     variable poly_over_cut 0.07  ;# Cnt.d
