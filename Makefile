@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile tech/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all views netlists layouts lef extracted lib verilog kit-comparison update fo4 mux-hold study rtl-sim synth block tie-columns tap-pitch timing timing-prelayout test clean
+.PHONY: all views netlists layouts lef extracted lib verilog kit-comparison update fo4 mux-hold rtl-sim synth block tie-columns tap-pitch timing timing-prelayout test clean
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -115,9 +115,9 @@ BLOCK_VIEWS := build/block/txfront.odb build/block/txfront.def build/block/txfro
 
 block: build/block/txfront.gds tap-pitch
 
-$(BLOCK_VIEWS) &: build/block/txfront_synth.v block/pnr.tcl tech/tracks.tcl tech/hv33_site.lef tech/cells.tcl signoff/hv33.toml lib/hv33_tt.lib $(CELLS:%=lef/%.lef) | build/block
+$(BLOCK_VIEWS) &: build/block/txfront_synth.v block/pnr.tcl block/taps.tcl build/block/tie_columns.txt tech/tracks.tcl tech/hv33_site.lef tech/cells.tcl signoff/hv33.toml lib/hv33_tt.lib $(CELLS:%=lef/%.lef) | build/block
 	rm -f $(BLOCK_VIEWS)
-	NETLIST=$< OUT=build/block openroad -exit -no_init block/pnr.tcl > build/block/pnr.log 2>&1 || { tail -n 5 build/block/pnr.log; exit 1; }
+	NETLIST=$< OUT=build/block TIE_TABLE=build/block/tie_columns.txt openroad -exit -no_init block/pnr.tcl > build/block/pnr.log 2>&1 || { tail -n 5 build/block/pnr.log; exit 1; }
 
 build/block/txfront.gds: build/block/txfront.def block/merge.py $(CELLS:%=lef/%.lef) $(CELLS:%=build/gds/%.gds)
 	rm -f $@
@@ -195,17 +195,6 @@ mux-hold: build/extracted/.stamp
 		cat build/mux_hold/$$corner/report.txt >> build/mux_hold/report.txt || status=1; \
 	done; \
 	exit $$status
-
-# PLACEMENT STUDY
-# Magic exits with 0 when the script stops on an error, so an old GDS is
-# removed first and a missing one fails.
-study: build/gds/hv33_dfrtp_placement.gds build/gds/hv33_inv_1.gds build/gds/hv33_tap.gds build/gds/hv33_endcap.gds
-	$(or $(PYTHON_EXE),python3) tech/row_check.py hv33_inv_1 hv33_inv_1 hv33_dfrtp_placement hv33_inv_1
-
-build/gds/hv33_dfrtp_placement.gds: tech/dfrtp_placement.tcl tech/row_template.tcl | build/gds build/mag
-	rm -f $@
-	$(MAGIC) tech/dfrtp_placement.tcl < /dev/null > build/mag/hv33_dfrtp_placement.log 2>&1
-	test -s $@
 
 test:
 	tclsh tests/run.tcl

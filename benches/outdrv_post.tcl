@@ -89,9 +89,15 @@ proc crossings {values level} {
     return $found
 }
 
-# The value of a waveform at a time, interpolated
+# The value of a waveform at a time, interpolated; a time outside the
+# samples is an error, not an extrapolation.
 proc value_at {values time} {
     global times count
+    set start [lindex $times 0]
+    set end [lindex $times end]
+    if {$time < $start || $time > $end} {
+        fail [format "no sample at %.4g s, the waveforms run from %.4g to %.4g s" $time $start $end]
+    }
     for {set i 1} {$i < $count} {incr i} {
         set t1 [lindex $times $i]
         if {$t1 >= $time} {
@@ -101,7 +107,7 @@ proc value_at {values time} {
             return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
         }
     }
-    error "no sample at $time"
+    fail [format "no sample at %.4g s" $time]
 }
 
 # First crossing of a level in a direction after a time

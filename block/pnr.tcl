@@ -4,7 +4,7 @@ proc fail {message} {
 }
 
 # SETTINGS
-foreach name {NETLIST OUT FLOW_HOME} {
+foreach name {NETLIST OUT FLOW_HOME TIE_TABLE} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         fail "$name is not set"
     }
@@ -16,7 +16,8 @@ set design [expr {[info exists ::env(TOP)] ? $::env(TOP) : "txfront"}]
 set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
 set tech_lef $pdk_root/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 set rcx_rules $::env(FLOW_HOME)/platforms/ihp-sg13g2/IHP_rcx_patterns.rules
-foreach path [list $netlist $tech_lef $rcx_rules] {
+set tie_table $::env(TIE_TABLE)
+foreach path [list $netlist $tech_lef $rcx_rules $tie_table] {
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
@@ -25,6 +26,7 @@ if {[catch {exec tclsh $root/tech/cells.tcl $root/signoff/hv33.toml} cells]} {
     fail "no cell list: $cells"
 }
 file mkdir $out
+source $root/block/taps.tcl
 
 # FLOORPLAN NUMBERS
 # In database units of 1 nm. The core starts two Metal1 pitches above the
@@ -32,16 +34,41 @@ file mkdir $out
 # cells' own tracks fall on the block's.
 set site_width 480
 set row_height 4620
-set row_count 4
+set row_count 5
 set row_sites 132
 set core_y 840
 set die_width [expr {$row_sites * $site_width}]
 set die_height [expr {2 * $core_y + $row_count * $row_height}]
-set tap_pitch 20000
+set tie_reach 10000  ;# nm from any point of a row to a tie, as block/tap_pitch.tcl checks
 set endcap hv33_endcap
 set tap hv33_tap
 set fills {hv33_fill_2 hv33_fill_1}
 set driver_cell hv33_outdrv
+
+# TIE COLUMNS
+# The tap's column and the driver's outer ones, in nm from the cell's side,
+# from the table that tech/tie_columns.py reads off the cells' GDS.
+proc tie_columns {path cell} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq $cell} {
+            set values [lrange $line 1 end]
+            if {[llength $values] < 3 || [llength $values] % 2 == 0} {
+                fail "$path: no tie column of $cell in: $line"
+            }
+            return [lmap value $values {expr {round($value * 1000)}}]
+        }
+    }
+    fail "$path holds no line for $cell"
+}
+set tap_column [lrange [tie_columns $tie_table $tap] 1 2]
+set driver_columns [tie_columns $tie_table $driver_cell]
+set driver_tie_inset [lindex $driver_columns 1]
+if {[lindex $driver_columns 0] - [lindex $driver_columns end] != $driver_tie_inset} {
+    fail "the driver's outer tie columns in $tie_table are not drawn alike from both sides"
+}
 
 # READ
 read_lef $tech_lef
@@ -97,45 +124,40 @@ $driver setPlacementStatus FIRM
 # the taps are spread here over the free stretches of each row.
 tapcell -endcap_master $endcap
 
-proc row_spans {row} {
+proc row_cells {row} {
     set box [$row getBBox]
-    set spans {}
+    set cells {}
     foreach inst [$::block getInsts] {
         set inst_box [$inst getBBox]
         if {[$inst isPlaced] && [$inst_box yMin] < [$box yMax] && [$inst_box yMax] > [$box yMin]} {
-            lappend spans [list [$inst_box xMin] [$inst_box xMax] $inst]
+            lappend cells [list [$inst_box xMin] [$inst_box xMax] [[$inst getMaster] getName]]
         }
     }
-    return [lsort -integer -index 0 $spans]
+    return $cells
 }
 
+# The endcaps carry no tie, so a stretch must reach past them to the row end.
+# Beside the driver it need only reach the driver's outer tie column.
 set tap_master [$db findMaster $tap]
-set tap_width [$tap_master getWidth]
+set tap_geometry [list [$tap_master getWidth] {*}$tap_column]
 set tap_count 0
 foreach row [$block getRows] {
     set box [$row getBBox]
-    set x [$box xMin]
-    set stretches {}
-    foreach span [concat [row_spans $row] [list [list [$box xMax] [$box xMax]]]] {
-        lassign $span left right
-        if {$left > $x} {
-            lappend stretches [list $x $left]
-        }
-        set x [expr {max($x, $right)}]
+    set placed [row_cells $row]
+    if {[catch {
+        set stretches [row_stretches [$box xMin] [$box xMax] $placed $driver_cell $driver_tie_inset]
+        tap_places $stretches $tap_geometry $site_width $tie_reach
+    } places]} {
+        fail "[$row getName]: $places"
     }
-    foreach stretch $stretches {
-        lassign $stretch left right
-        set count [expr {int(ceil(double($right - $left) / $tap_pitch))}]
-        for {set k 0} {$k < $count} {incr k} {
-            set centre [expr {$left + ($right - $left) * (2 * $k + 1) / (2 * $count)}]
-            set x [expr {$left + (($centre - $tap_width / 2 - $left) / $site_width) * $site_width}]
-            set inst [odb::dbInst_create $block $tap_master TAP_[incr tap_count]]
-            $inst setOrient [$row getOrient]
-            $inst setLocation $x [$box yMin]
-            $inst setPlacementStatus FIRM
-        }
+    foreach x $places {
+        set inst [odb::dbInst_create $block $tap_master TAP_[incr tap_count]]
+        $inst setOrient [$row getOrient]
+        $inst setLocation $x [$box yMin]
+        $inst setPlacementStatus FIRM
     }
 }
+puts "pnr: $tap_count taps in [llength [$block getRows]] rows"
 
 # SIGNAL PINS
 place_pin -pin_name CLK -layer Metal2 -location [list 30.48 [um $die_height]] -pin_size {0.2 0.8} -force_to_die_boundary

@@ -162,6 +162,11 @@ this, and is not built yet (``plan:ci:two_core_budget``).
 
 The two buffers still to come have one arc each, 14 table rows a corner.
 
+The whole ``.ci/run`` took 46.05 minutes on two cores in a fresh clone at
+commit cc2db48, of which the characterisation took 33 to 37 minutes. This
+is the two-core figure that the design review and ``signoff/pending``
+refer to.
+
 Tests
 -----
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, and the txfront block is its first user. Rows 1 to 16 are the findings of the Design review of the hv33 plan, numbered as there, rows S1 to S3 come from a second review of the plan, rows C1 to C5 are cases found when the first landing was tried as a new user would, and rows R1 to R4 come from the review of the plan's changes after that landing. A test that is not built yet is named with the key of its row in ``signoff/pending``.
+hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, and the txfront block is its first user. Rows 1 to 16 are the findings of the Design review of the hv33 plan, numbered as there, rows S1 to S3 come from a second review of the plan, rows C1 to C5 are cases found when the first landing was tried as a new user would, rows R1 to R4 come from the review of the plan's changes after that landing, rows P1 to P8 are the cases of the review after the second landing, and rows R2.1 to R2.7 come from the review of the plan's changes after the second landing (numbered R1 to R7 there). A test that is not built yet is named with the key of its row in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - A 10 us retention transient cannot expose a cut feedback, because leakage of 8.7 to 21.8 pA/um takes about 3 ms to move a floating node to mid-rail.
      - high
      - The bench takes the DC operating point for each stored value with the clock held high and low, D opposite and ``.nodeset`` at the stored value. A cut node settles near 1.06 V and Q flips.
-     - Specs dff_retention and dff_retention_cases through ``benches/retention.sp``: four cases of the flip-flop and two of the latch, with no error at tt and ss. The fault ``tests/faults/dff_feedback_cut.patch`` removes MN10 and MP10 and is caught by dff_retention (3 errors at tt, 1 at ss, in ``signoff run signoff/hv33.toml``). The cut node C rests near the supply, so the stored 1 fails with the clock low. The other errors at tt are cells that hold: the floating node sends ngspice to source stepping, which drops the nodesets of every instance in the deck, so the count shows that the deck failed but not which case. Splitting the cases into separate operating points would give each case its own verdict; that is not done yet.
+     - Specs dff_retention and dff_retention_cases through ``benches/retention.sp``: four cases of the flip-flop and two of the latch, each judged at the end of its own DC sweep (row P4), with no error at tt and ss. The fault ``tests/faults/dff_feedback_cut.patch`` removes MN10 and MP10 and is caught by dff_retention at tt and ss in ``signoff run signoff/hv33.toml``. The cut node C rests near the supply, so exactly the case of a stored 1 with the clock low fails.
    * - 4
      - For 90 % swing into 2 kOhm at ss the output driver needs about 40 um of PMOS a side, so it is about 32 um wide and wider than the tap pitch.
      - high
@@ -41,7 +41,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - The plan's own estimates add up to about 107 minutes of CI on two cores, against a limit of 60 minutes.
      - medium
      - Stages run in parallel, each fault rebuilds only its own cell, and ``.ci/run`` prints each stage's time.
-     - In part. ``.ci/run`` prints each stage's time in minutes. The two-core budget is not measured yet (``plan:ci:two_core_budget``).
+     - In part. ``.ci/run`` prints each stage's time in minutes. The measured two-core time of the whole ``.ci/run`` is given once, in the characterisation note (section Run time), and the block benches do not fit it yet (``plan:ci:two_core_budget``).
    * - 7
      - Bits sampled at fixed times from the clock read the previous bit at ss, where the clock-to-output delay of about 1.2 ns exceeds half a bit (0.804 ns).
      - high
@@ -71,12 +71,12 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - Characterisation with 7 by 7 constraint tables and bisection to 1 ps takes 3,822 runs a corner for the flip-flop alone, 28 to 96 minutes as one serial job.
      - high
      - 3 by 3 constraint tables, each bisection inside one ngspice process starting from its neighbour's answer (8 steps), and table points spread over the cores.
-     - ``.ci/run`` prints the stage "characterisation", and the characterisation note gives its measured time, 33.27 minutes on two cores with the output driver (section Run time). Each constraint row is one ngspice process whose points are searched by bisection, the first in a 2.4 ns window of 12 steps and each later one from its neighbour's answer in a 200 ps window of 8 steps. ``tests/test_bisection.tcl`` covers a hand case, answers just past each window limit, a pass below a fail and a run with no operating point, and ``tests/test_constraint_sweep.tcl`` compares a setup time and a pulse width with a stepped-edge simulation. The two-core budget of the whole flow is not measured yet (``plan:ci:two_core_budget``).
+     - ``.ci/run`` prints the stage "characterisation", and the characterisation note gives its measured time, 33.27 minutes on two cores with the output driver (section Run time). Each constraint row is one ngspice process whose points are searched by bisection, the first in a 2.4 ns window of 12 steps and each later one from its neighbour's answer in a 200 ps window of 8 steps. ``tests/test_bisection.tcl`` covers a hand case, answers just past each window limit, a pass below a fail and a run with no operating point, and ``tests/test_constraint_sweep.tcl`` compares a setup time and a pulse width with a stepped-edge simulation. The two-core time of the whole ``.ci/run`` is in the same section, and the room it leaves for the block benches is still open (``plan:ci:two_core_budget``).
    * - 13
      - A row that ends in a logic cell leaves too little NWell and ThickGateOx beyond its last active for NW.c1 and TGO.a, and the top row's NWell passes the edge by only 0.31 um.
      - high
      - hv33_endcap, two sites, at both ends of every row. Every PMOS active lies at least 0.31 um below the VDD edge.
-     - In part. ``signoff run signoff/hv33.toml`` checks drc and abutment of every cell between taps and endcaps in CI. ``make study`` runs the kit's decks on three rows of cells that end in hv33_endcap, with the highest row's VDD edge and the lowest row's VSS edge open. Signoff ``routed`` runs the kit's DRC on the routed block, whose rows end in hv33_endcap.
+     - In part. ``signoff run signoff/hv33.toml`` checks drc and abutment of every cell between taps and endcaps in CI. Signoff ``routed`` runs the kit's DRC on the routed block, whose rows end in hv33_endcap and whose five rows leave the highest row's VDD edge and the lowest row's VSS edge open (row P5).
    * - 14
      - With a high level of 0.92 VDD the nominal crossing is 46 %, so a rise 11 ps late at ss, or a fall more than 28 % faster than the rise, breaks the 40 % crossing row while the skew row still allows 50 ps.
      - medium
@@ -86,7 +86,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - The plan's highest rates were 1.6 times too high, because it read the retiming path of 1.0 and 1.5 ns as allowing 1.6 and 1.07 Gbps, where the bound of one bit time gives 1.0 Gbps and 667 Mbps.
      - medium
      - The timing table was redone with the latch and the measured FO4. The rate list is 622, 700, 800, 900, 1000, 1100 and 1244 Mbps (row R3), and 1244 Mbps needs a shorter state loop and a 4:1 serialiser.
-     - Rate search and its OpenSTA cross-check. The rate search is not built yet (``plan:bench:rate``). ``make timing`` gives the OpenSTA figure of the routed block, 1244.8 Mbps at tt and 852.9 Mbps at ss, limited by the even bit (doc/txfront_timing.txt). The cross-check with the rate search waits for it (``plan:check:rate_cross_check``).
+     - Rate search and its OpenSTA cross-check. The rate search is not built yet (``plan:bench:rate``). ``make timing`` gives the OpenSTA figure of the routed block, 1245.6 Mbps at tt and 855.0 Mbps at ss, limited by the even bit (doc/txfront_timing.txt). The cross-check with the rate search waits for it (``plan:check:rate_cross_check``).
    * - 16
      - A 127-bit block run of about 220 ns takes 14 minutes at a 1 ps step, and the rate list at three corners about 264 CPU minutes.
      - medium
@@ -121,7 +121,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - The row height was frozen at 5.04 um without the measured decision on 4.62 um that the plan asked for once the first cells passed.
      - medium
      - Measured, then moved. With Wn 0.87 and Wp 1.91 the inverter's fanout-of-four delay moves by at most 0.3 % on the schematic at tt and ss, and the flip-flop placement still fits 25 sites with both decks clean, so the template and the five cells moved to 4.62 um, which cuts every cell's area by 8.3 %. The row template note gives the figures (section Row height).
-     - ``make fo4`` and ``make study`` in CI, and checks drc, abutment, lvs, pex, lef and original of ``signoff run signoff/hv33.toml`` on the moved cells.
+     - ``make fo4`` in CI, the placement study's last run (the row template note, section How the numbers were checked), and checks drc, abutment, lvs, pex, lef and original of ``signoff run signoff/hv33.toml`` on the moved cells.
    * - C4
      - The LEF rails lacked ``SHAPE ABUTMENT``, which the kit's rail pins carry.
      - low
@@ -152,3 +152,23 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - medium
      - The driver sits at the block's edge beside its ports. Y, YN and the driver's supply are routed on a non-default rule with Metal2 at least 0.9 um wide and at least five vias at every change of layer.
      - ``block/pnr.tcl`` draws the exits of Y, YN and the driver's supply on Metal2 0.9 to 1.9 um wide with no change of layer, because the router narrowed a non-default rule to 0.20 um near the pins (the txfront note, section Output wires). The current-density check on the routed block, with a wire just past the kit's limit as its test, is not built yet (``plan:check:current_density``, ``plan:block:txfront``).
+   * - P4
+     - The retention bench printed a fixed count of six cases, so its cases row could not fail. With one case taken out of its loop and the feedback cut, it printed no error at ss. All cases shared one operating point, and one floating node sent ngspice to source stepping, which dropped the nodesets of every instance.
+     - high
+     - Each case has its own DC sweep, which starts with one storage node forced to the stored value through 1 mS and lowers the conductance to zero. No nodesets are used. A case is counted only if its own sweep ran, and each prints its own verdict.
+     - Specs dff_retention and dff_retention_cases at tt and ss, and the fault ``tests/faults/dff_feedback_cut.patch``, caught by dff_retention at tt and ss (``signoff run signoff/hv33.toml``). With the fault, only the case of a stored 1 with the clock low reports an error at either corner.
+   * - P5
+     - The project ran the kit's DRC decks itself on three rows of cells in a CI stage, a check that signoff makes.
+     - medium
+     - The runner, its tests, the placement script and the stage are removed. The row template note keeps the study's figures and names the commit of its last run. The study's rows had an open VDD edge at the top, which the four-row block did not have, so the block now has five rows.
+     - Signoff ``drc`` and ``abutment`` of every cell, and ``routed`` on txfront, whose highest row's VDD edge and lowest row's VSS edge are open.
+   * - P6
+     - The tap-pitch check had no case with the right row end just past 10 um and no row with unequal gaps in both orders, so a copy without the right end and a copy that kept only the first gap passed all its cases. The driver bench's swing was tested with Y's low level raised only, a crossing whose sample lies exactly on the level was never met, and a time outside the waveform was extrapolated.
+     - medium
+     - Cases of the right end at 10.00 and 10.48 um, and of rows whose larger gap of 20.00 or 20.48 um comes first or second. Cases of YN's low level raised, of a sample exactly on the crossing level, and of a resting level asked before the first sample, which now fails. The change of ``$i < $count`` to ``$i <= $count`` in ``value_at`` cannot be told apart by any input, because the extra pass reads an empty sample and falls to the same error.
+     - ``tests/test_tap_pitch.tcl`` (``tap_pitch_end_right_10_48``, ``tap_pitch_gaps_larger_first_20_48``, ``tap_pitch_gaps_larger_second_20_48`` and their passing pairs) and ``tests/test_outdrv_post.tcl`` (``outdrv_post_swing_yn_low_higher``, ``outdrv_post_sample_on_level``, ``outdrv_post_no_sample_at_rest``).
+   * - P7
+     - The block's tap placement put ceil(stretch / 20 um) taps in a free stretch and rounded each down a site, and hv33_endcap carries no tie, so a row of 277 sites had a point 10.345 um from a tie.
+     - medium
+     - ``block/taps.tcl`` places the fewest taps that keep every point of a stretch and of the endcap beyond it within 10 um of a tie column, with the tap's and the driver's columns read from their GDS and the rounding towards the covering side.
+     - ``tests/test_taps.tcl``, which judges the placement with ``block/tap_pitch.tcl`` on rows of 277 and 305 sites, on rows with the driver, and over every length from 10 to 400 sites, and shows the old rule failing at 10.345 um on 277 sites. ``make block`` on txfront, where the farthest point is 9.547 um in the driver's row and 7.945 um in the others.

@@ -111,14 +111,19 @@ x = 1.20 at every Metal1 track from y = 0.63 to 3.99, and the input on a
 Metal1 bar that holds one at x = 0.24 and x = 0.72 on the Metal1 tracks at
 y = 1.47 and 1.89. It passes drc, abutment, lvs, pex, lef and original.
 
-``make study`` draws ``tech/dfrtp_placement.tcl``, the 26 transistors of a
-rising-edge flip-flop with asynchronous active-low reset placed in the
-template without signal wiring. It then lays three rows of endcap, tap, two
-inverters, the flip-flop placement, an inverter, tap and endcap: the middle
-row is flipped and shares the VDD rail with the lowest row and the VSS rail
-with the highest, whose VDD edge and the lowest row's VSS edge stay open, as
-at a block's edges. ``tech/row_check.py`` runs the kit's main and maximal
-decks on them and fails on any violation.
+A placement study drew the 26 transistors of a rising-edge flip-flop with
+asynchronous active-low reset in the template without signal wiring, and
+laid three rows of endcap, tap, two inverters, the flip-flop placement, an
+inverter, tap and endcap. The middle row was flipped and shared the VDD
+rail with the lowest row and the VSS rail with the highest, whose VDD edge
+and the lowest row's VSS edge stayed open, as at a block's edges. The
+kit's main and maximal decks ran on them. Its last run, at commit cc2db48,
+found no violation of the main deck's 590 rules or the maximal deck's 272
+on the three rows (20.16 by 13.86). The study's script and runner were
+removed after that run, because signoff's drc, abutment and routed checks
+run the same decks on every cell and on the routed block. The routed
+txfront block has five rows, so both its open edges are seen by the routed
+check, the VDD edge of its highest row and the VSS edge of its lowest.
 
 .. list-table:: Transistors of the flip-flop placement (L 0.45 NMOS, 0.40 PMOS; W in um)
    :header-rows: 1

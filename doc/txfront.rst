@@ -67,9 +67,11 @@ Floorplan
 ~~~~~~~~~
 
 The driver is the widest cell, so the core is as wide as the driver and its
-two endcaps. The lowest row holds the driver alone and the three rows above
+two endcaps. The lowest row holds the driver alone and the four rows above
 it hold the logic. Rows alternate R0 and MX from the lowest, so neighbouring
-rows share a rail.
+rows share a rail. With five rows the highest is R0, so the block's top edge
+is a row's open VDD edge and its bottom edge a row's open VSS edge, and
+signoff's routed check runs the kit's decks on both kinds of open edge.
 
 .. list-table:: Floorplan of txfront (um)
    :header-rows: 1
@@ -78,11 +80,11 @@ rows share a rail.
    * - item
      - value
    * - die
-     - 63.36 by 20.16
+     - 63.36 by 24.78
    * - core
-     - 63.36 by 18.48, from y = 0.84
+     - 63.36 by 23.10, from y = 0.84
    * - rows
-     - 4 of 132 sites, the lowest R0
+     - 5 of 132 sites, the lowest and the highest R0
    * - margin below and above the core
      - 0.84, two Metal1 pitches, so the rails and the driver's VSS strap
        stay in the die and the tracks of ``tech/tracks.tcl`` fall on the
@@ -91,9 +93,9 @@ rows share a rail.
      - none; the endcaps stand at the die's edges
    * - logic cells
      - 7 hv33_dfrtp_1, 1 hv33_dlxtn_1, 1 hv33_mux2_1, 2 hv33_xor2_1,
-       2 hv33_inv_1, 61 % of the free core area
+       2 hv33_inv_1, 46 % of the free core area
    * - row cells
-     - 8 endcaps, 12 taps, 58 hv33_fill_2 and 13 hv33_fill_1
+     - 10 endcaps, 16 taps, 121 hv33_fill_2 and 7 hv33_fill_1
 
 The initial floorplan command snaps the core to a whole row above the die,
 so the script makes the rows again at y = 0.84.
@@ -147,10 +149,16 @@ No point of any row, endcaps included, may be more than 10 from a tie in its
 own row (Row template, Numbers). ``tapcell -distance`` lays a checkerboard,
 with taps twice the distance apart in a row and the odd rows starting a
 whole pitch in, so no distance covers every row alone without doubling the
-taps. tapcell places the endcaps, and the script spreads its own taps evenly
-over the free stretches of each row, as many as keep them within 20 of each
-other. The driver's row has no free stretch and relies on the driver's five
-tie columns (Row template, Output driver).
+taps. tapcell places the endcaps, and ``block/taps.tcl`` places the fewest
+taps in each free stretch that keep every point of it, and of the endcap
+beyond it, within 10 of a tie column, counting a neighbouring driver's outer
+column and the rounding to the site grid, and spreads them evenly. The tap's
+column and the driver's are read from the table of ``tech/tie_columns.py``.
+The driver's row has no free stretch and relies on the driver's five tie
+columns (Row template, Output driver). ``tests/test_taps.tcl`` judges the
+placement with the tap-pitch check on rows of 277 and 305 sites, on rows
+with the driver at either end or in the middle, and over every length from
+10 to 400 sites.
 
 ``make block`` then runs the tap-pitch check ``block/tap_pitch.tcl`` on the
 database. It takes the substrate ties of every cell from its GDS
@@ -165,9 +173,9 @@ point of a row lies farther than 10 from a tie of that row. Its cases are in
    * - rows
      - ties
      - farthest point from a tie
-   * - 1 to 3
-     - four taps, the widest gap 14.93
-     - 8.425
+   * - 1 to 4
+     - four taps, the widest gap 15.89
+     - 7.945
    * - 0
      - the driver's five columns, the widest gap 19.095
      - 9.547
@@ -246,11 +254,11 @@ half a period and sets the highest rate at both corners.
      - minimum clock period
      - bit rate
    * - tt
-     - 1.607 ns
-     - 1244.8 Mbps
+     - 1.606 ns
+     - 1245.6 Mbps
    * - ss
-     - 2.345 ns
-     - 852.9 Mbps
+     - 2.339 ns
+     - 855.0 Mbps
 
 The extraction has one set of RC rules, so the ss run uses the tt wiring.
 The wires of Y, YN and the supplies are drawn by the script and carry no

@@ -132,6 +132,18 @@ case outdrv_post_skew_yn_rise_later {
         && [near [dict get $f cross_max_pct] [expr {92.0 / (1.0 + exp(4.0 / 50.0))}] 0.1]}
 }
 
+# A SAMPLE ON THE LEVEL
+# With tau = 34 ps / ln 2 each output passes its midpoint 34 ps after it
+# starts to move, on a 2 ps sample, so a sample lies exactly on the level.
+# Y's rise starts 10 ps late: its midpoint is that sample, 44 ps after the
+# input edge, 10 ps after YN's.
+case outdrv_post_sample_on_level {
+    set path [waveforms on_level [list tau [expr {34e-12 / log(2)}] late_y 10e-12]]
+    set on [regexp -line {^\S+ \S+ \S+ \S+ \S+ 1\.380000e\+00 } [read_file $path]]
+    set f [figures $path]
+    expr {$on && [dict get $f code] == 0 && [near [dict get $f skew_ps] 10.0 0.01]}
+}
+
 case outdrv_post_swing_y_lower {
     set f [figures [waveforms y_lower {y_high 0.90}]]
     near [dict get $f swing_pct] 90.0 0.01
@@ -140,6 +152,12 @@ case outdrv_post_swing_y_lower {
 case outdrv_post_swing_yn_lower {
     set f [figures [waveforms yn_lower {yn_high 0.91 y_low 0.005}]]
     near [dict get $f swing_pct] 90.5 0.01
+}
+
+# YN rests higher when low than Y does: the swing is 92 - 1.2 = 90.8 %.
+case outdrv_post_swing_yn_low_higher {
+    set f [figures [waveforms yn_low_higher {y_low 0.005 yn_low 0.012}]]
+    near [dict get $f swing_pct] [expr {(0.92 - 0.012) * 100.0}] 0.01
 }
 
 case outdrv_post_edge_y_slower {
@@ -163,6 +181,22 @@ case outdrv_post_step_low_larger {
 }
 
 # BAD WAVEFORMS
+# The waveforms begin 50 ps before the first input edge, after the time
+# the static levels are read at, 100 ps before it.
+case outdrv_post_no_sample_at_rest {
+    set path [waveforms late_start {}]
+    set kept {}
+    foreach row [split [read_file $path] \n] {
+        if {$row ne "" && [lindex $row 0] >= 7.95e-9} {
+            lappend kept $row
+        }
+    }
+    write_file $path "[join $kept \n]\n"
+    set f [figures $path]
+    expr {[dict get $f code] != 0
+        && [string match "*no sample at 7.899e-09 s, the waveforms run from 7.95e-09 to*" [dict get $f output]]}
+}
+
 case outdrv_post_missing_file {
     set f [figures $cases/no_such.txt]
     expr {[dict get $f code] != 0 && [string match "*no waveforms*" [dict get $f output]]}

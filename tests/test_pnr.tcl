@@ -7,6 +7,7 @@ set cases $test_root/tests/cases/pnr
 proc pnr_case {name netlist} {
     global script
     set ::env(NETLIST) $netlist
+    set ::env(TIE_TABLE) $::test_root/tests/cases/tap_pitch/ties.txt
     set ::env(OUT) [scratch pnr_$name]
     return [run openroad -exit -no_init $script]
 }
@@ -20,4 +21,12 @@ case pnr_unused_row_cell_fails {
 case pnr_missing_netlist_fails {
     lassign [pnr_case missing $cases/no_such_netlist.v] code output
     expr {$code == 1 && [string match "*pnr: cannot read *no_such_netlist.v*" $output]}
+}
+
+case pnr_missing_tie_table_fails {
+    set ::env(NETLIST) $cases/txfront_no_latch.v
+    set ::env(OUT) [scratch pnr_no_ties]
+    set ::env(TIE_TABLE) $cases/no_such_ties.txt
+    lassign [run openroad -exit -no_init $script] code output
+    expr {$code == 1 && [string match "*pnr: cannot read *no_such_ties.txt*" $output]}
 }

@@ -43,6 +43,33 @@ case tap_pitch_end_10_48 {
     expr {$code == 1 && [string match "*ends 10.480 and 9.730 um*: fail" [row_line $output ROW_0]]}
 }
 
+# The same pair at the right end: the tap's column runs from 9.730 to
+# 10.160 um, in a row of 20.160 or 20.640 um.
+case tap_pitch_end_right_10 {
+    lassign [check_def end_right_10] code output
+    expr {$code == 0 && [string match "*ends 9.730 and 10.000 um*: pass" [row_line $output ROW_0]]}
+}
+
+case tap_pitch_end_right_10_48 {
+    lassign [check_def end_right_10_48] code output
+    expr {$code == 1 && [string match "*ends 9.730 and 10.480 um*: fail" [row_line $output ROW_0]]}
+}
+
+# UNEQUAL GAPS, IN BOTH ORDERS
+# Three taps in a row of 34.560 um, with gaps of 20.000 (or 20.480) and
+# 10.000 um between their columns, the larger first or second.
+foreach {name code expected} {
+    gaps_larger_first_20     0 "*3 tie columns, worst gap 20.000 um (x 1.655 to 21.655)*: pass"
+    gaps_larger_first_20_48  1 "*3 tie columns, worst gap 20.480 um (x 1.655 to 22.135)*: fail"
+    gaps_larger_second_20    0 "*3 tie columns, worst gap 20.000 um (x 12.085 to 32.085)*: pass"
+    gaps_larger_second_20_48 1 "*3 tie columns, worst gap 20.480 um (x 12.085 to 32.565)*: fail"
+} {
+    case tap_pitch_$name {
+        lassign [check_def $name] got output
+        expr {$got == $code && [string match $expected [row_line $output ROW_0]]}
+    }
+}
+
 case tap_pitch_no_tie {
     lassign [check_def no_tie] code output
     expr {$code == 1 && [string match "*no tie column: fail" [row_line $output ROW_0]]}
