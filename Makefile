@@ -56,11 +56,13 @@ build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spi
 	touch $@
 
 # LIBERTY
+# Each corner ends with the processor time of its decks, by cell and kind.
 lib: build/lib/hv33_tt.lib build/lib/hv33_ss.lib
 
 build/lib/hv33_%.lib: build/extracted/.stamp $(wildcard char/*.tcl) tech/spice.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cell) | build/lib
 	rm -f $@
 	tclsh char/characterise.tcl -corner $* -out $@ -command "make lib (char/characterise.tcl, corner $*)" $(CELLS)
+	tclsh char/run_time.tcl build/char/$* > build/char/$*/run_time.txt && cat build/char/$*/run_time.txt
 
 # VERILOG MODELS
 # From the committed tt Liberty; cells without an output get none.

@@ -137,13 +137,13 @@ proc results {folder fields} {
 proc arc_deck {name arc slew loads top} {
     global descriptions vdd largest
     set ports [dict get $descriptions $name ports]
-    if {[dict get $arc kind] eq "edges"} {
-        return [decks::edges $name $ports $vdd $arc $slew [expr {$largest * 1e-9}] $loads]
-    }
     if {$top eq ""} {
-        set windows [lmap load $loads {expr {[seq::ramp $slew] + $decks::settle_slews * $largest * 1e-9 + $decks::settle_extra}}]
+        set windows [lmap load $loads {decks::window $slew [expr {$largest * 1e-9}]}]
     } else {
         set windows [seq::windows $slew $loads $top [expr {$largest * 1e-9}]]
+    }
+    if {[dict get $arc kind] eq "edges"} {
+        return [decks::edges $name $ports $vdd $arc $slew $loads $windows]
     }
     return [seq::table $name $ports $vdd $arc $slew $loads $windows]
 }
@@ -154,20 +154,23 @@ proc arc_deck {name arc slew loads top} {
 # switching with no output change. Every output level is checked.
 proc arc_points {name arc slew loads top folder} {
     global vdd settled_share
-    lassign [arc_deck $name $arc $slew $loads $top] - fields extra
+    lassign [arc_deck $name $arc $slew $loads $top] - fields spans
     set points [results $folder $fields]
     if {[llength $points] != [llength $loads]} {
         fail "$name: [llength $points] points at slew $slew, [llength $loads] expected"
     }
     set output [dict get $arc output]
     set figures {}
+    set index -1
     foreach point $points {
+        incr index
         set load [dict get $point load]
         set figure [dict create load $load]
         if {[dict get $arc kind] eq "edges"} {
+            set span [lindex $spans $index]
             set positive [expr {[dict get $arc sense] eq "positive_unate"}]
-            set window [expr {[dict get $extra second] - [dict get $extra start]}]
-            set ramp [dict get $extra ramp]
+            set window [expr {[dict get $span second] - [dict get $span start]}]
+            set ramp [dict get $span ramp]
             foreach edge {1 2} before {current0 current1} after {current1 current2} {
                 set rises [expr {$edge == 1 ? $positive : !$positive}]
                 set direction [expr {$rises ? "rise" : "fall"}]
@@ -326,8 +329,9 @@ foreach name $logic {
     }
     set index 0
     foreach arc [dict get $description arcs] {
-        lassign [decks::edges $name $ports $vdd $arc $middle_slew [expr {$largest * 1e-9}] \
-            [list [expr {[lindex [dict get $description loads] 0] * 1e-12}]]] deck
+        lassign [decks::edges $name $ports $vdd $arc $middle_slew \
+            [list [expr {[lindex [dict get $description loads] 0] * 1e-12}]] \
+            [list [decks::window $middle_slew [expr {$largest * 1e-9}]]]] deck
         lappend jobs [list [folder $name charge$index] $deck]
         incr index
     }
@@ -382,7 +386,7 @@ foreach name $logic {
     } else {
         set index 0
         foreach arc [dict get $description arcs] {
-            lassign [decks::edges $name [dict get $description ports] $vdd $arc 1e-9 1e-9 {}] - fields
+            lassign [decks::edges $name [dict get $description ports] $vdd $arc 1e-9 {} {}] - fields
             set points [results [folder $name charge$index] $fields]
             incr index
             if {[llength $points] != 1} {

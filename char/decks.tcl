@@ -57,63 +57,74 @@ proc decks::window {slew largest_slew} {
     return [expr {$ramp + $settle_slews * $largest_slew + $settle_extra}]
 }
 
-# One switching input, rising first and falling one window later, into a
-# load that the control loop steps through. Both edges of the output are
-# measured: delay at 50 %, slew from 20 to 80 %, the charge drawn from VDD
-# and from the input, the supply current at the window's ends and the
-# output's level there.
-proc decks::edges {cell ports vdd arc slew largest_slew loads} {
+# One switching input, rising first and falling one window later, into
+# each load in turn. Each load has its own window (windows, in seconds), long
+# enough for its own output to settle, because the small loads' outputs
+# settle in a fraction of the largest load's window, and a run at a tenth of
+# a short ramp spends its time in the window's length. Both edges of the
+# output are measured: delay at 50 %, slew from 20 to 80 %, the charge drawn
+# from VDD and from the input, the supply current at the window's ends and
+# the output's level there.
+proc decks::edges {cell ports vdd arc slew loads windows} {
     variable start
     variable step
+    if {[llength $loads] != [llength $windows]} {
+        error "[llength $loads] loads and [llength $windows] windows"
+    }
     set input [string tolower [dict get $arc input]]
     set output [string tolower [dict get $arc output]]
     set positive [expr {[dict get $arc sense] eq "positive_unate"}]
     set ramp [expr {$slew / ($decks::slew_high - $decks::slew_low)}]
-    set window [window $slew $largest_slew]
-    set second [expr {$start + $window}]
-    set stop [expr {$second + $window}]
+    set largest [expr {min($decks::largest_step, $ramp / 10.0)}]
 
     set deck "* $cell [dict get $arc input] to [dict get $arc output], input slew [number $slew]\n"
-    append deck ".include corner.sp\n$decks::options\n.param cload=1f\n"
+    append deck ".include corner.sp\n$decks::options\n.param cload=1f window=1n\n"
     append deck [supplies]
     foreach pair [dict get $arc side] {
         append deck [level {*}$pair]
     }
     append deck "Vin_$input $input 0 pwl(0 0 [number $start] 0 [number [expr {$start + $ramp}]] {vdd}\
-        [number $second] {vdd} [number [expr {$second + $ramp}]] 0)\n"
+        {[number $start]+window} {vdd} {[number [expr {$start + $ramp}]]+window} 0)\n"
     append deck "[instance $ports $cell]\nCload $output 0 {cload}\n"
 
     set half [number [expr {$vdd / 2.0}]]
     set low [number [expr {$vdd * $decks::slew_low}]]
     set high [number [expr {$vdd * $decks::slew_high}]]
-    append deck ".control\nset noaskquit\n"
-    append deck "foreach load [join [lmap load $loads {number $load}]]\n"
-    append deck "  alterparam cload = \$load\n  reset\n"
-    set largest [expr {min($decks::largest_step, $ramp / 10.0)}]
-    append deck "  tran [number $step] [number [expr {$stop + 10 * $step}]] 0 [number $largest]\n"
     set fields {}
-    foreach edge {1 2} from [list $start $second] to [list $second $stop] {
-        set in_direction [expr {$edge == 1 ? "rise" : "fall"}]
-        set out_rises [expr {$edge == 1 ? $positive : !$positive}]
-        set out_direction [expr {$out_rises ? "rise" : "fall"}]
-        set at [number $from]
-        append deck "  meas tran in$edge when v($input)=$half $in_direction=1 td=$at\n"
-        append deck "  meas tran out$edge when v($output)=$half $out_direction=1 td=$at\n"
-        append deck "  meas tran low$edge when v($output)=$low $out_direction=1 td=$at\n"
-        append deck "  meas tran high$edge when v($output)=$high $out_direction=1 td=$at\n"
-        append deck "  meas tran supply$edge integ i(vvdd) from=$at to=[number $to]\n"
-        append deck "  meas tran input$edge integ i(vin_$input) from=$at to=[number $to]\n"
-        append deck "  meas tran current$edge find i(vvdd) at=[number $to]\n"
-        append deck "  meas tran level$edge find v($output) at=[number $to]\n"
-        append deck "  let delay$edge = out$edge - in$edge\n"
-        append deck "  let slew$edge = abs(high$edge - low$edge)\n"
+    foreach edge {1 2} {
         lappend fields delay$edge slew$edge supply$edge input$edge current$edge level$edge
     }
-    append deck "  meas tran current0 find i(vvdd) at=[number $start]\n"
     lappend fields current0
-    append deck "  echo \"RESULT load=\$load [join [lmap field $fields {string cat $field =\$&$field}]]\"\n"
-    append deck "  destroy all\nend\nquit\n.endc\n.end\n"
-    return [list $deck [concat load $fields] [dict create start $start second $second stop $stop ramp $ramp]]
+    set spans {}
+    append deck ".control\nset noaskquit\n"
+    foreach load $loads window $windows {
+        set second [expr {$start + $window}]
+        set stop [expr {$second + $window}]
+        lappend spans [dict create start $start second $second stop $stop ramp $ramp]
+        append deck "alterparam cload = [number $load]\nalterparam window = [number $window]\nreset\n"
+        append deck "tran [number $step] [number [expr {$stop + 10 * $step}]] 0 [number $largest]\n"
+        foreach edge {1 2} from [list $start $second] to [list $second $stop] {
+            set in_direction [expr {$edge == 1 ? "rise" : "fall"}]
+            set out_rises [expr {$edge == 1 ? $positive : !$positive}]
+            set out_direction [expr {$out_rises ? "rise" : "fall"}]
+            set at [number $from]
+            append deck "meas tran in$edge when v($input)=$half $in_direction=1 td=$at\n"
+            append deck "meas tran out$edge when v($output)=$half $out_direction=1 td=$at\n"
+            append deck "meas tran low$edge when v($output)=$low $out_direction=1 td=$at\n"
+            append deck "meas tran high$edge when v($output)=$high $out_direction=1 td=$at\n"
+            append deck "meas tran supply$edge integ i(vvdd) from=$at to=[number $to]\n"
+            append deck "meas tran input$edge integ i(vin_$input) from=$at to=[number $to]\n"
+            append deck "meas tran current$edge find i(vvdd) at=[number $to]\n"
+            append deck "meas tran level$edge find v($output) at=[number $to]\n"
+            append deck "let delay$edge = out$edge - in$edge\n"
+            append deck "let slew$edge = abs(high$edge - low$edge)\n"
+        }
+        append deck "meas tran current0 find i(vvdd) at=[number $start]\n"
+        append deck "echo \"RESULT load=[number $load] [join [lmap field $fields {string cat $field =\$&$field}]]\"\n"
+        append deck "destroy all\n"
+    }
+    append deck "quit\n.endc\n.end\n"
+    return [list $deck [concat load $fields] $spans]
 }
 
 # Operating points in every input state; the supply current of each.

@@ -9,7 +9,8 @@ namespace eval pool {
 # jobs is a list of {folder deck_text}; every folder gets deck.sp, and
 # ngspice writes ngspice.out and ngspice.err beside it. The two are kept
 # apart because ngspice's notes on standard error would otherwise break
-# into the middle of result lines.
+# into the middle of result lines. The shell's times leave ngspice's
+# processor time in cpu.txt.
 proc pool::run {jobs workers corner netlists} {
     variable queue {}
     variable running 0
@@ -38,7 +39,7 @@ proc pool::fill {workers} {
     variable seconds
     while {$running < $workers && [llength $queue]} {
         set queue [lassign $queue folder]
-        set command [list sh -c {cd "$1" && exec timeout "$2" ngspice -b deck.sp > ngspice.out 2> ngspice.err} sh $folder $seconds]
+        set command [list sh -c {cd "$1" || exit 1; timeout "$2" ngspice -b deck.sp > ngspice.out 2> ngspice.err; code=$?; times > cpu.txt; exit $code} sh $folder $seconds]
         set pipe [open |$command r]
         fconfigure $pipe -blocking 0
         fileevent $pipe readable [list pool::done $pipe $folder]

@@ -66,6 +66,16 @@ relative tolerance of 1e-4 and a step of at most 100 ps or a tenth of the
 input ramp; the looser tolerance of signoff's own decks made an ideal RC
 decay 1.2 % fast in the hand test.
 
+Each load of a row gets a window of its own for each input edge: the ramp,
+six output slews and 0.5 ns, where the output slew is the largest one of
+the cell scaled to the load, and at least 0.2 ns. The energy is the supply
+charge over the window less the leakage and the load's share. The small
+loads' outputs settle in a fraction of the largest load's window, so the
+tenth of a short ramp is held only as long as each output needs, and every
+load's level at the end of its window is checked as before. While the load
+axis is searched and for the input charge, every load keeps the window of
+the largest output slew.
+
 Constraints
 -----------
 
@@ -150,15 +160,87 @@ it the 70 table rows of their ten conditional arcs a corner.
 
 The output driver took far more than the estimate of about 2 minutes from
 table rows. ``char/characterise.tcl -corner tt -jobs 2`` on the driver alone
-on commit c9fd0b2 took 7.1 minutes on two cores (13.3 minutes of processor time), so about 14 of the
-33 minutes are the driver's. Its decks are slow at the smallest input
-slews, because the largest time step is a tenth of the input ramp (3.3 ps
-at 20 ps) over a window of about 20 ns. Run alone with ``ngspice -b`` on
-one core, the deck of one table row of the rising arc at 20 ps took 163 s,
-against 12 s for the falling arc's row at 200 ps. The wire resistances matter
-little: the row at 200 ps on a netlist that ``signoff extract`` wrote with
-capacitance only took 11 s. A step limit that holds only around the input ramp would cut
-this, and is not built yet (``plan:ci:two_core_budget``).
+on commit c9fd0b2 took 7.1 minutes on two cores (13.3 minutes of processor
+time). Its decks are slow at the smallest input slews, because the largest
+time step is a tenth of the input ramp (3.3 ps at 20 ps), and every load of
+a row then shared the window of the slowest output, about 10 ns an edge.
+
+``make lib`` now ends each corner with the processor time of its decks by
+cell and kind of deck (``char/run_time.tcl`` on the times that
+``char/pool.tcl`` keeps with every run). The table below gives it for the
+driver's arc rows before and after the window of each load was cut to what
+its own output needs, and for the whole corner after, from runs of
+``char/characterise.tcl -jobs 8`` on commit 19ba51e with the change in
+place (the figure before is the same commit without it).
+
+.. list-table:: Processor time of the characterisation decks, in seconds
+   :header-rows: 1
+
+   * - decks
+     - tt
+     - ss
+   * - driver arc rows, one window for every load
+     - 829
+     - not run
+   * - driver arc rows, a window for each load
+     - 253
+     - 240
+   * - flip-flop constraint rows
+     - 189
+     - 174
+   * - flip-flop clock-to-Q and clear rows
+     - 152
+     - 173
+   * - MUX2, XOR2 and latch arc rows
+     - 127
+     - 129
+   * - every deck of the corner
+     - 814
+     - 831
+
+The driver's two slowest rows (20 and 50 ps) took 38 to 41 s each after,
+against 150 to 198 s before. The step was not relaxed anywhere. A guard
+source with a breakpoint every 1.8 tenths of the ramp, which holds the
+tenth only near each edge, was tried first. ngspice ends a step at each
+breakpoint and starts the next one small, so the guarded stretch took about
+2.6 points a tenth against one, and the whole run came out slower than
+before. Held for only 2 ns after the ramp, it also moved the internal
+energy of the small cells at their largest loads by up to 11.6 %, because
+their outputs had not settled by then.
+
+Comparison with the committed Liberty
+-------------------------------------
+
+``tclsh char/lib_compare.tcl COMMITTED REBUILT`` reads both files statement
+by statement, fails on any difference of structure or text, and gives the
+largest relative change of each kind of figure. On the Liberty from the
+runs above against the committed files (from commit cc2db48, one window
+for every load), the largest changes are:
+
+.. list-table:: Largest change of each kind of figure, in percent
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - cell_rise, cell_fall
+     - 0.056
+     - 0.044
+   * - rise_transition, fall_transition
+     - 0.156
+     - 0.146
+   * - rise_power, fall_power
+     - 0.185
+     - 0.277
+   * - pin capacitance
+     - 0.048
+     - 0.013
+   * - constraints, pulse widths, leakage, areas, limits and axes
+     - 0
+     - 0
+
+The largest power change is on the latch's D to Q arc, whose internal
+energy is a small difference of the supply charge and the load's share.
 
 The two buffers still to come have one arc each, 14 table rows a corner.
 
@@ -180,3 +262,11 @@ Tests
   a tenth of its RC delay, answers just past each window limit, a pass
   below a fail, and a cell with no operating point.
 - ``tests/test_constraint_sweep.tcl``: as above.
+- ``tests/test_lib_compare.tcl``: a small library with hand changes of 1.5
+  and 1 %, the larger of two changes first and second, index and leakage
+  kinds, a change from zero, and a changed function, an extra statement, a
+  shorter table, a garbled statement, an unclosed group, an empty and a
+  missing file, each of which must fail.
+- ``tests/test_run_time.tcl``: hand times summed by cell and kind, and a
+  missing, garbled or one-line time file, a tree without decks and a
+  missing folder, each of which must fail.
