@@ -151,6 +151,9 @@ clones on two cores (``taskset -c 0,1 bash .ci/run``):
    * - c9fd0b2
      - the same and the output driver
      - 33.27
+   * - 9c66736
+     - the same, with a window for each load
+     - 13.63
 
 Single-corner runs at tt of ``char/characterise.tcl`` on commit d4d73c4
 took 4.2 s of one core for the inverter (11 ngspice runs), 62 s for the
@@ -170,8 +173,8 @@ cell and kind of deck (``char/run_time.tcl`` on the times that
 ``char/pool.tcl`` keeps with every run). The table below gives it for the
 driver's arc rows before and after the window of each load was cut to what
 its own output needs, and for the whole corner after, from runs of
-``char/characterise.tcl -jobs 8`` on commit 19ba51e with the change in
-place (the figure before is the same commit without it).
+``char/characterise.tcl -jobs 8`` at commit 9c66736 and, for the figure
+before, at commit 19ba51e with the processor times of commit 9c66736.
 
 .. list-table:: Processor time of the characterisation decks, in seconds
    :header-rows: 1
@@ -244,10 +247,14 @@ energy is a small difference of the supply charge and the load's share.
 
 The two buffers still to come have one arc each, 14 table rows a corner.
 
-The whole ``.ci/run`` took 46.05 minutes on two cores in a fresh clone at
-commit cc2db48, of which the characterisation took 33 to 37 minutes. This
-is the two-core figure that the design review and ``signoff/pending``
-refer to.
+The whole ``.ci/run`` took 21.48 minutes on two cores in a fresh clone at
+commit 9c66736 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), with
+signoff hv33 passing. Its stages took 0.17 minutes for the views and the
+block, 13.63 for the characterisation, 1.88 for our tests, 0.18 for the
+benches and 5.57 for signoff. At commit cc2db48 it had taken 46.05
+minutes. This is the two-core figure that the design review and
+``signoff/pending`` refer to. The decks of that run took 832 s of processor
+time at tt and 784 s at ss.
 
 Tests
 -----

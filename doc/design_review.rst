@@ -41,7 +41,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - The plan's own estimates add up to about 107 minutes of CI on two cores, against a limit of 60 minutes.
      - medium
      - Stages run in parallel, each fault rebuilds only its own cell, and ``.ci/run`` prints each stage's time.
-     - In part. ``.ci/run`` prints each stage's time in minutes. The measured two-core time of the whole ``.ci/run`` is given once, in the characterisation note (section Run time), and the block benches do not fit it yet (``plan:ci:two_core_budget``).
+     - In part. ``.ci/run`` prints each stage's time in minutes. The measured two-core time of the whole ``.ci/run`` is in row P8, and the block benches are not in it yet (``plan:ci:two_core_budget``).
    * - 7
      - Bits sampled at fixed times from the clock read the previous bit at ss, where the clock-to-output delay of about 1.2 ns exceeds half a bit (0.804 ns).
      - high
@@ -71,7 +71,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - Characterisation with 7 by 7 constraint tables and bisection to 1 ps takes 3,822 runs a corner for the flip-flop alone, 28 to 96 minutes as one serial job.
      - high
      - 3 by 3 constraint tables, each bisection inside one ngspice process starting from its neighbour's answer (8 steps), and table points spread over the cores.
-     - ``.ci/run`` prints the stage "characterisation", and the characterisation note gives its measured time, 33.27 minutes on two cores with the output driver (section Run time). Each constraint row is one ngspice process whose points are searched by bisection, the first in a 2.4 ns window of 12 steps and each later one from its neighbour's answer in a 200 ps window of 8 steps. ``tests/test_bisection.tcl`` covers a hand case, answers just past each window limit, a pass below a fail and a run with no operating point, and ``tests/test_constraint_sweep.tcl`` compares a setup time and a pulse width with a stepped-edge simulation. The two-core time of the whole ``.ci/run`` is in the same section, and the room it leaves for the block benches is still open (``plan:ci:two_core_budget``).
+     - ``.ci/run`` prints the stage "characterisation", and the characterisation note gives its measured time, 13.63 minutes on two cores at commit 9c66736 (section Run time, and row P8). Each constraint row is one ngspice process whose points are searched by bisection, the first in a 2.4 ns window of 12 steps and each later one from its neighbour's answer in a 200 ps window of 8 steps. ``tests/test_bisection.tcl`` covers a hand case, answers just past each window limit, a pass below a fail and a run with no operating point, and ``tests/test_constraint_sweep.tcl`` compares a setup time and a pulse width with a stepped-edge simulation. The two-core time of the whole ``.ci/run`` is in row P8, and the room it leaves for the block benches is still open (``plan:ci:two_core_budget``).
    * - 13
      - A row that ends in a logic cell leaves too little NWell and ThickGateOx beyond its last active for NW.c1 and TGO.a, and the top row's NWell passes the edge by only 0.31 um.
      - high
@@ -172,3 +172,13 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - medium
      - ``block/taps.tcl`` places the fewest taps that keep every point of a stretch and of the endcap beyond it within 10 um of a tie column, with the tap's and the driver's columns read from their GDS and the rounding towards the covering side.
      - ``tests/test_taps.tcl``, which judges the placement with ``block/tap_pitch.tcl`` on rows of 277 and 305 sites, on rows with the driver, and over every length from 10 to 400 sites, and shows the old rule failing at 10.345 um on 277 sites. ``make block`` on txfront, where the farthest point is 9.547 um in the driver's row and 7.945 um in the others.
+   * - P8
+     - Characterisation took 33 to 37 minutes of a 46.05-minute two-core ``.ci/run``, which left no room for the block benches.
+     - high
+     - Every load of a table row gets a window of its own, as long as its own output needs to settle, so the tenth of a short ramp is held only that long. Nothing is coarser and no tolerance is looser. ``make lib`` prints the processor time of each corner's decks by cell and kind.
+     - The two-core ``.ci/run`` at commit 9c66736, 21.48 minutes with 13.63 for the characterisation and signoff hv33 passing, whose ``rebuilt`` check compares the committed Liberty with the rebuilt one (the characterisation note, section Run time). ``tests/test_run_time.tcl``. The block benches do not fit it yet (``plan:ci:two_core_budget``).
+   * - R2.7
+     - Relaxing the driver's step outside the ramp would coarsen its output edge, which comes several hundred ps after a short ramp.
+     - low
+     - The step is not relaxed anywhere. Each load's window ends once its output has settled. A guard that held the tenth only for 2 ns after the ramp was tried and dropped, because it moved the internal energy of the small cells by up to 11.6 % and ran slower.
+     - ``char/lib_compare.tcl`` on the Liberty of commit 9c66736 against the committed files, whose largest change is 0.28 % (rise_power at ss), 0.16 % for slews and 0.06 % for delays (the characterisation note, section Comparison with the committed Liberty), and ``tests/test_lib_compare.tcl``.
