@@ -13,7 +13,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 XSCHEM := xschem -n -s -q -x --rcfile tech/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all views netlists layouts lef extracted lib verilog kit-comparison update fo4 mux-hold rtl-sim synth block tie-columns tap-pitch timing timing-prelayout test clean
+.PHONY: all views netlists layouts lef extracted lib verilog kit-comparison update fo4 mux-hold mux-select input-load rtl-sim synth block tie-columns tap-pitch timing timing-prelayout test clean
 .SECONDEXPANSION:
 .SECONDARY:
 
@@ -59,9 +59,11 @@ build/extracted/.stamp: $(CELLS:%=build/gds/%.gds) $(CELLS:%=build/netlist/%.spi
 # Each corner ends with the processor time of its decks, by cell and kind.
 lib: build/lib/hv33_tt.lib build/lib/hv33_ss.lib
 
-build/lib/hv33_%.lib: build/extracted/.stamp $(wildcard char/*.tcl) tech/spice.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cell) | build/lib
+# The areas come from the rebuilt LEF, so that a new layout's area reaches
+# the Liberty before its LEF is committed.
+build/lib/hv33_%.lib: build/extracted/.stamp $(CELLS:%=build/lef/%.lef) $(wildcard char/*.tcl) tech/spice.tcl $(foreach cell,$(CELLS),cells/$(cell)/$(cell).cell) | build/lib
 	rm -f $@
-	tclsh char/characterise.tcl -corner $* -out $@ -command "make lib (char/characterise.tcl, corner $*)" $(CELLS)
+	tclsh char/characterise.tcl -corner $* -out $@ -lef build/lef -command "make lib (char/characterise.tcl, corner $*)" $(CELLS)
 	tclsh char/run_time.tcl build/char/$* > build/char/$*/run_time.txt && cat build/char/$*/run_time.txt
 
 # VERILOG MODELS
@@ -196,6 +198,40 @@ mux-hold: build/extracted/.stamp
 		tclsh benches/mux_hold_check.tcl $$corner build/mux_hold/$$corner/ngspice.out build/mux_hold/$$corner/report.txt || status=1; \
 		cat build/mux_hold/$$corner/report.txt >> build/mux_hold/report.txt || status=1; \
 	done; \
+	exit $$status
+
+# INPUT LOAD OF THE OUTPUT DRIVER
+# An x1 multiplexer at ss drives the driver's pin A and, beside it, a
+# capacitor of A's capacitance in the committed ss Liberty. The check runs
+# even when ngspice fails, and fails on its missing figures.
+INPUT_LOAD := build/input_load
+
+input-load: build/extracted/.stamp lib/hv33_ss.lib benches/pin_cap.tcl benches/outdrv_load.sp benches/outdrv_load_check.tcl
+	rm -rf $(INPUT_LOAD)
+	mkdir -p $(INPUT_LOAD)
+	tclsh benches/pin_cap.tcl lib/hv33_ss.lib hv33_outdrv A cin $(INPUT_LOAD)/pin_cap.sp
+	tclsh benches/run_bench.tcl $(INPUT_LOAD) ss benches/outdrv_load.sp \
+		build/extracted/hv33_mux2_1.spice build/extracted/hv33_outdrv.spice; \
+	tclsh benches/outdrv_load_check.tcl ss $(INPUT_LOAD)/ngspice.out $(INPUT_LOAD)/report.txt
+
+# SELECT DELAYS OF THE MULTIPLEXER
+# The Verilog model of each rebuilt Liberty gives the delays at the point of
+# make verilog.
+MUX_SELECT_CORNERS := tt ss
+
+mux-select: $(MUX_SELECT_CORNERS:%=build/lib/hv33_%.lib) char/verilog.tcl char/verilog_model.tcl benches/mux_select_check.tcl
+	rm -rf build/mux_select
+	status=0; \
+	for corner in $(MUX_SELECT_CORNERS); do \
+		mkdir -p build/mux_select/$$corner; \
+		LIBERTY=build/lib/hv33_$$corner.lib CELLS=hv33_mux2_1 VERILOG_DIR=build/mux_select/$$corner \
+			sta -no_init -no_splash -exit char/verilog.tcl > build/mux_select/$$corner/verilog.log 2>&1 \
+			|| { cat build/mux_select/$$corner/verilog.log; exit 1; }; \
+		tclsh benches/mux_select_check.tcl $$corner build/mux_select/$$corner/hv33_mux2_1.v \
+			> build/mux_select/$$corner/report.txt || status=1; \
+		cat build/mux_select/$$corner/report.txt >> build/mux_select/report.txt; \
+	done; \
+	cat build/mux_select/report.txt; \
 	exit $$status
 
 test:

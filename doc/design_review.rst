@@ -81,12 +81,12 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - With a high level of 0.92 VDD the nominal crossing is 46 %, so a rise 11 ps late at ss, or a fall more than 28 % faster than the rise, breaks the 40 % crossing row while the skew row still allows 50 ps.
      - medium
      - Y and YN within 10 ps on either edge, and a pull-down sized for a fall about 1.3 times slower than the rise.
-     - Specs outdrv_cross_low and outdrv_cross_high at tt and ss through ``benches/outdrv.sp`` and ``benches/outdrv_post.tcl``, and ``outdrv_post_rise_late_crosses_low`` in ``tests/test_outdrv_post.tcl``, where a rise 15 ps late at ss gives a crossing of 39.1 %. The crossing lies at 49.2 to 54.7 % (``signoff run signoff/hv33.toml``), but Y and YN are 23.5 ps apart at tt and 17.8 ps at ss, not within 10 ps (``plan:figure:outdrv_skew_10ps``).
+     - Specs outdrv_cross_low and outdrv_cross_high at tt and ss through ``benches/outdrv.sp`` and ``benches/outdrv_post.tcl``, and ``outdrv_post_rise_late_crosses_low`` in ``tests/test_outdrv_post.tcl``, where a rise 15 ps late at ss gives a crossing of 39.1 %. With the input inverter and the couplings of a third (the row template note, section Output driver), Y and YN are 7.9 ps apart at tt and 5.0 ps at ss, and the crossing lies at 48.9 to 49.8 % at tt and 45.0 to 45.4 % at ss (``signoff sim signoff/hv33.toml outdrv`` at each corner). Over the 30 mismatch samples of that run the skew reaches 10.8 ps at tt and 8.4 ps at ss, so the 10 ps aim holds for the nominal driver only.
    * - 15
      - The plan's highest rates were 1.6 times too high, because it read the retiming path of 1.0 and 1.5 ns as allowing 1.6 and 1.07 Gbps, where the bound of one bit time gives 1.0 Gbps and 667 Mbps.
      - medium
      - The timing table was redone with the latch and the measured FO4. The rate list is 622, 700, 800, 900, 1000, 1100 and 1244 Mbps (row R3), and 1244 Mbps needs a shorter state loop and a 4:1 serialiser.
-     - Rate search and its OpenSTA cross-check. The rate search is not built yet (``plan:bench:rate``). ``make timing`` gives the OpenSTA figure of the routed block, 1245.6 Mbps at tt and 855.0 Mbps at ss, limited by the even bit (doc/txfront_timing.txt). The cross-check with the rate search waits for it (``plan:check:rate_cross_check``).
+     - Rate search and its OpenSTA cross-check. The rate search is not built yet (``plan:bench:rate``). ``make timing`` gives the OpenSTA figure of the routed block, 1704.5 Mbps at tt and 1146.7 Mbps at ss, limited by the even bit (doc/txfront_timing.txt). The cross-check with the rate search waits for it (``plan:check:rate_cross_check``).
    * - 16
      - A 127-bit block run of about 220 ns takes 14 minutes at a 1 ps step, and the rate list at three corners about 264 CPU minutes.
      - medium
@@ -182,3 +182,23 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - low
      - The step is not relaxed anywhere. Each load's window ends once its output has settled. A guard that held the tenth only for 2 ns after the ramp was tried and dropped, because it moved the internal energy of the small cells by up to 11.6 % and ran slower.
      - ``char/lib_compare.tcl`` on the Liberty of commit 9c66736 against the committed files, whose largest change is 0.28 % (rise_power at ss), 0.16 % for slews and 0.06 % for delays (the characterisation note, section Comparison with the committed Liberty), and ``tests/test_lib_compare.tcl``.
+   * - P1
+     - The driver's pin A reached an always-on transmission gate into a node that full-strength cross-coupled inverters held, so the x1 MUX2 in front had to overpower a latch, and single bits vanished in the block at ss well under OpenSTA's rate.
+     - high
+     - An input inverter (MP1/MN1) drives the complementary split, and each coupling that aligns the halves is at most a third of the stage it holds: MP4 on XN at 0.17 of the PMOS that XN rises through, and the middle latch at 0.21 (PMOS) and 0.25 (NMOS) of the middle inverters. A's capacitance fell from 50.7 to 10.6 fF at ss. The row template note, section Output driver, gives every device.
+     - ``make input-load`` at ss in CI, where the x1 MUX2's 20 to 80 % edges into the new driver are 122.9 and 123.4 ps against 126.0 and 127.5 ps into A's Liberty capacitance (ratios 0.975 and 0.968). On the old driver with the same MUX2 they were 809.7 and 682.5 ps against 444.9 and 393.7 ps (ratios 1.820 and 1.734), which fails. The rate search and its OpenSTA cross-check are not built yet (``plan:bench:rate``, ``plan:check:rate_cross_check``).
+   * - P2
+     - The MUX2's data inverters were lengthened to match the select arcs, which cost a site and slowed the A0 path that limits the block, while every bit boundary is a select edge.
+     - medium
+     - Data inverters at minimum length and the widest the channel allows (0.72/0.45 and 1.55/0.40 um), and the cell back to 12 sites. The select-against-data balance check is replaced by ``benches/mux_select_check.tcl``, which holds the difference between the delays from a rising and from a falling S, for each Y edge, to less than 50 ps (doc/hv33_mux2_1.rst).
+     - ``make mux-select`` in CI, with the largest difference 26.0 ps at tt (Y falling) and 33.0 ps at ss (Y rising), and ``tests/test_mux_select.tcl``. ``make mux-hold`` still passes, and signoff hv33 checks the 12-site layout.
+   * - R2.4
+     - The rule that every input drives gates only is broken by D of the signed-off flip-flop and latch, which pass through clocked transmission gates with no fight.
+     - low
+     - The rule names inputs that reach a node held by another driver, which only the old driver's A did.
+     - ``make input-load`` on the driver, as row P1.
+   * - R2.6
+     - The input-load test case sat on the 15 % limit rather than past it.
+     - low
+     - At most 15 %, with cases at 14.5 and 15.5 %, the slower edge in the rise and then in the fall.
+     - ``tests/test_outdrv_load.tcl`` (``outdrv_load_rise_under_limit``, ``outdrv_load_rise_past_limit``, ``outdrv_load_fall_under_limit``, ``outdrv_load_fall_past_limit``, ``outdrv_load_at_limit``), and ``outdrv_load_bench_against_capacitor_and_liberty``, which runs the bench with the driver replaced by a capacitor and compares its edges with the MUX2's Liberty.

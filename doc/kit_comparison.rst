@@ -43,9 +43,9 @@ C V^2 of a larger load at 3.3 V, and its thick-oxide devices leak about a
 hundredth of what the kit's thin-oxide ones do. It is 1.2 times the kit
 inverter's area.
 
-Our multiplexer and XOR2 are 1.6 and 1.8 times the kit's area. The
-multiplexer takes 1.3 times the kit's delay from S (284 and 307 ps against
-221 and 240 ps) into a load 1.06 times larger, and the XOR2 1.1 and 1.5
+Our multiplexer and XOR2 are 1.5 and 1.8 times the kit's area. The
+multiplexer takes 1.25 times the kit's delay from S (276 and 296 ps against
+221 and 240 ps) into a load 1.07 times larger, and the XOR2 1.1 and 1.5
 times the kit's from A (296 and 294 ps against 267 and 195 ps) into a load
 of about half. Both of ours are transmission-gate cells with an inverter on
 every input and at the output, so their outputs are buffered and their
@@ -81,9 +81,10 @@ cell is sg13g2_buf_16, the kit's strongest buffer (45.36 um2, max_capacitance
 the laser driver's switch: the kit's cells are thin-oxide devices at 1.2 to
 1.5 V, and the switch needs a 3.3 V swing, at least 90 % of it into 2 kOhm
 in parallel with 250 fF on each output, with Y and YN matched in delay and
-in supply current. Our driver is 128 sites (283.85 um2) wide for that; its
-figures are in the specification's outdrv rows, which ``benches/outdrv.sp``
-measures for signoff.
+in supply current. Our driver is 128 sites (283.85 um2) wide for that, and
+its input inverter keeps pin A at 11 fF at tt, less than the 17 fF of
+sg13g2_buf_16's input in the kit's Liberty. Its figures are in the specification's outdrv rows, which
+``benches/outdrv.sp`` measures for signoff.
 
 .. list-table:: What each figure holds
    :header-rows: 1

@@ -384,18 +384,209 @@ middle of an output NMOS, is 9.55 from a substrate tie. In the block the
 driver is a fixed instance placed before the taps are inserted, and the
 tap-pitch check counts its ties.
 
+A drives only the input inverter MP1/MN1, whose output AN feeds the
+complementary split. In the true half the splitter MP2/MN2 inverts AN to XP,
+and in the complement half the pass gate MP3/MN3, held on by its gates at VSS
+and VDD, passes AN to XN. The middle inverters MP5/MN5 and MP6/MN6 drive the
+output stages MP9/MN9 (Y) and MP10/MN10 (YN). Two couplings align the halves:
+the latch MP7/MN7 and MP8/MN8 between M1P and M1N, and MP4, which pulls XN up
+once XP has fallen. Each is at most a third of the stage it holds, in width at
+equal length, and no stage has to overpower a latch to switch its node.
+
+``make input-load`` holds this at ss: an x1 hv33_mux2_1, switched by S with
+A0 low and A1 high, drives A with the driver's stated loads, and the same
+multiplexer beside it drives a capacitor of A's capacitance in the ss
+Liberty. Each 20 to 80 % edge into the driver may be at most 15 % slower
+than the same edge into the capacitor.
+
+.. list-table:: Edges of the x1 MUX2's output at ss, in ps, from ``make input-load`` with the 12-site MUX2
+   :header-rows: 1
+
+   * - driver
+     - A in the ss Liberty
+     - rise into A, into the capacitor
+     - fall into A, into the capacitor
+     - ratios
+   * - before, at commit 444d790
+     - 50.7 fF
+     - 809.7, 444.9
+     - 682.5, 393.7
+     - 1.820 and 1.734, fails
+   * - with the input inverter
+     - 10.6 fF
+     - 122.9, 126.0
+     - 123.4, 127.5
+     - 0.975 and 0.968
+
+.. list-table:: Transistors of hv33_outdrv (W in um, L 0.40 for every PMOS and 0.45 for every NMOS)
+   :header-rows: 1
+   :widths: 22 18 12 12 12 12 12
+
+   * - devices
+     - stage
+     - input
+     - output
+     - PMOS W
+     - NMOS W
+     - fingers
+   * - MP1, MN1
+     - input inverter
+     - A
+     - AN
+     - 3.82
+     - 1.43
+     - 2, 2
+   * - MP2, MN2
+     - splitter
+     - AN
+     - XP
+     - 3.77
+     - 1.68
+     - 2, 2
+   * - MP3, MN3
+     - pass gate
+     - AN
+     - XN
+     - 3.82
+     - 1.29
+     - 2, 2
+   * - MP4
+     - pull-up of XN
+     - XP
+     - XN
+     - 0.665
+     - none
+     - 1
+   * - MP5, MN5 and MP6, MN6
+     - middle inverters
+     - XP, XN
+     - M1P, M1N
+     - 8.65
+     - 2.96
+     - 5, 4
+   * - MP7, MN7 and MP8, MN8
+     - latch
+     - M1N, M1P
+     - M1P, M1N
+     - 1.855
+     - 0.74
+     - 1, 1
+   * - MP9, MN9 and MP10, MN10
+     - output stages
+     - M1P, M1N
+     - Y, YN
+     - 43.93
+     - 9.57
+     - 23, 11
+
+The output stages give 90 % swing into 2 kOhm at ss, and their pull-down is
+sized for a fall about 1.3 times slower than the rise (design review, rows 4
+and 14). The other stages are sized for the skew between Y and YN on the
+extracted layout at tt and ss.
+
+- Because the rising output is the faster one, the NMOS of the middle
+  inverters is kept weak. M1P or M1N then falls, and turns its output PMOS
+  on, a little after the other has risen.
+- XN follows AN through the wide pass gate before XP has switched, but with a
+  slower edge, and the middle inverter of the complement half takes longer on
+  that edge. MP2 sets the skew after a rising A and MN2 the skew after a
+  falling A.
+- MP4 ties the late part of XN's rise to XP's fall, which brings the skew
+  after a falling A, the edge that moves most between tt and ss, closer at the
+  two corners. It is 0.665 against the 3.82 of MP1 and of MP3, through which
+  XN rises. Keepers on XP, and an NMOS pulling XN down, moved the skew further
+  apart between the corners in simulation, and the split has no others.
+- MP1 is as wide as its two fingers allow, because XN rises through it, and
+  MN1 pulls XN down against MP4.
+- The latch is 1.855/0.74 against the 8.65/2.96 of the middle inverters.
+
+.. list-table:: Figures of the outdrv rows on the extracted driver, from ``signoff sim signoff/hv33.toml outdrv --corner tt`` and ``--corner ss``
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - figure
+     - tt
+     - ss
+   * - swing
+     - 94.94 %
+     - 91.90 %
+   * - slowest 20 to 80 % edge
+     - 121.4 ps
+     - 171.5 ps
+   * - skew between Y and YN
+     - 7.9 ps
+     - 5.0 ps
+   * - skew over 30 mismatch samples
+     - 5.9 to 10.8 ps
+     - 2.0 to 8.4 ps
+   * - crossing level
+     - 48.9 to 49.8 %
+     - 45.0 to 45.4 %
+   * - change of the static supply current between A low and A high
+     - 0.0003 %
+     - 0.0003 %
+   * - the same over 30 mismatch samples, 3 sigma
+     - 0.032 %
+     - 0.049 %
+
+Outputs that switch together cross at the middle of their swing, which at ss
+is near 46 % of VDD, because the high level is 0.92 VDD (design review,
+row 14). The first driver crossed at 49.2 to 54.7 % because its rising output
+led by 17.8 ps at ss and 23.5 ps at tt (``signoff run signoff/hv33.toml`` on
+commit 9c66736). With Y and YN within 8 ps the crossing lies at 45 % at ss and
+49 % at tt.
+
+The capacitance of A is that of MP1/MN1, 10.56 fF at ss and 10.95 fF at tt
+(``make lib``). The first driver, whose A fed a pass gate into a node held by
+full-strength keepers, had 50.67 and 57.47 fF in the Liberty of commit
+9c66736.
+
+.. list-table:: Delays from A in the Liberty at an input slew of 100 ps and the smallest load of its tables (27.34 fF at tt, 18.75 fF at ss), of this driver (``make lib``) and of the first (commit 9c66736)
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - arc
+     - first driver, tt
+     - tt
+     - first driver, ss
+     - ss
+   * - A to Y, rise
+     - 360.7 ps
+     - 410.3 ps
+     - 504.1 ps
+     - 570.7 ps
+   * - A to Y, fall
+     - 435.7 ps
+     - 384.9 ps
+     - 616.4 ps
+     - 557.2 ps
+   * - A to YN, rise
+     - 404.7 ps
+     - 365.6 ps
+     - 565.5 ps
+     - 524.1 ps
+   * - A to YN, fall
+     - 393.0 ps
+     - 425.6 ps
+     - 556.6 ps
+     - 605.9 ps
+
 Metal2 is the driver's own. The supply straps run over both rails, the Y and
 YN pins are Metal2 plates over the output stages, and four wires cross the
-centre between the halves. A is a Metal1 column on the Metal2 track at
-x = 29.04, and the router reaches it at y = 1.05 and 1.47, where no Metal2 is
-drawn.
+centre between the halves (M1P, M1N, XP and AN). A fifth, short one joins the
+two XN contacts of the pass gate. A is a Metal1 column over the gate of the
+first finger of MP1/MN1, on the Metal2 track at x = 29.04, and the router
+reaches it at y = 1.05 and 1.47, where no Metal2 is drawn. The two contact
+columns beside it are 0.16 wide, to keep M1.b from it.
 
-The straps and vias are sized for the average currents that ngspice gives
-on the extracted netlist at tt with the stated loads, for alternating bits at
-622 Mbps (2.54 mA from VDD, 0.95 mA into VSS) and for an output held high
-(1.57 mA). We design for 2.6 mA, 1.0 mA and 1.6 mA entering at either end of
-the cell. Via1 never sit on the rail at the cell edge, where they would meet
-those of a flipped copy, so the straps are joined to the source columns.
+The straps and vias are sized for 2.6 mA from VDD and 1.0 mA into VSS with A
+alternating at 622 Mbps, and for 1.6 mA out of an output held high, entering
+at either end of the cell. On the extracted netlist at tt with the stated
+loads, ``benches/outdrv_supply.sp`` (through ``benches/run_bench.tcl``) gives
+2.43 mA, 0.85 mA and 1.57 mA, and 2.54 mA, 0.95 mA and 1.57 mA for the first
+driver of commit 9c66736. Via1 never sit on the rail at the cell edge, where
+they would meet those of a flipped copy, so the straps are joined to the
+source columns.
 
 .. list-table:: Supply and output wiring of hv33_outdrv (widths in um, limits for 11 years at 105 C)
    :header-rows: 1
@@ -417,13 +608,14 @@ those of a flipped copy, so the straps are joined to the source columns.
      - 1.0 mA
      - 1.8 mA
    * - Via1 to VDD
-     - 94, three on each output source column and two on each inner one
+     - 92, three on each output source column and two on each inner one but
+       the narrow one beside the A pin
      - 2.6 mA
-     - 37.6 mA
+     - 36.8 mA
    * - Via1 to VSS
-     - 23, one on each NMOS source column
+     - 21, one on each NMOS source column but the narrow one beside the A pin
      - 1.0 mA
-     - 9.2 mA
+     - 8.4 mA
    * - Y and YN plates
      - Metal2 1.78 wide, y = 0.92 to 2.70
      - 1.6 mA
@@ -442,5 +634,6 @@ in proportion to its conductance. Over the output stages that is 16 % (Metal1
 of 0.44 at 110 mOhm per square beside Metal2 of 1.90 at 88 mOhm), 0.41 mA of
 2.6 mA, and over the inner stages 21 % of 1.6 mA, 0.33 mA. Both stay under the
 0.44 mA of the rail. Every source and drain column is 0.26 of Metal1 and
-carries at most 0.13 mA, against 0.36 mA.
+carries at most 0.13 mA, against 0.36 mA, but the two 0.16 columns of MP1/MN1
+beside the A pin, which carry only the current of the input inverter.
 

@@ -93,9 +93,9 @@ signoff's routed check runs the kit's decks on both kinds of open edge.
      - none; the endcaps stand at the die's edges
    * - logic cells
      - 7 hv33_dfrtp_1, 1 hv33_dlxtn_1, 1 hv33_mux2_1, 2 hv33_xor2_1,
-       2 hv33_inv_1, 46 % of the free core area
+       2 hv33_inv_1, 45 % of the free core area
    * - row cells
-     - 10 endcaps, 16 taps, 121 hv33_fill_2 and 7 hv33_fill_1
+     - 10 endcaps, 16 taps, 121 hv33_fill_2 and 8 hv33_fill_1
 
 The initial floorplan command snaps the core to a whole row above the die,
 so the script makes the rows again at y = 0.84.
@@ -254,11 +254,11 @@ half a period and sets the highest rate at both corners.
      - minimum clock period
      - bit rate
    * - tt
-     - 1.606 ns
-     - 1245.6 Mbps
+     - 1.173 ns
+     - 1704.5 Mbps
    * - ss
-     - 2.339 ns
-     - 855.0 Mbps
+     - 1.744 ns
+     - 1146.7 Mbps
 
 The extraction has one set of RC rules, so the ss run uses the tt wiring.
 The wires of Y, YN and the supplies are drawn by the script and carry no
@@ -278,7 +278,7 @@ Results
    * - uses, for each of the 10 cells
      - as now drawn
    * - lvs
-     - 254 devices match
+     - 253 devices match
    * - drc/KLayout
      - no violation
 

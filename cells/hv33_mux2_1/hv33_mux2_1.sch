@@ -69,8 +69,8 @@ C {lab_pin.sym} 360 -180 2 0 {name=l6 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 360 -120 2 0 {name=l7 sig_type=std_logic lab=A0N}
 C {lab_pin.sym} 360 -150 2 0 {name=l8 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -150 0 0 {name=MP2
-l=0.55u
-w=1.5u
+l=0.40u
+w=1.55u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -81,8 +81,8 @@ C {lab_pin.sym} 660 -180 2 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 -120 2 0 {name=l11 sig_type=std_logic lab=A1N}
 C {lab_pin.sym} 660 -150 2 0 {name=l12 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -150 0 0 {name=MP3
-l=0.55u
-w=1.5u
+l=0.40u
+w=1.55u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -141,8 +141,8 @@ C {lab_pin.sym} 360 120 2 0 {name=l30 sig_type=std_logic lab=A0N}
 C {lab_pin.sym} 360 180 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 360 150 2 0 {name=l32 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 150 0 0 {name=MN2
-l=0.60u
-w=0.7u
+l=0.45u
+w=0.72u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -153,8 +153,8 @@ C {lab_pin.sym} 660 120 2 0 {name=l34 sig_type=std_logic lab=A1N}
 C {lab_pin.sym} 660 180 2 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 660 150 2 0 {name=l36 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 150 0 0 {name=MN3
-l=0.60u
-w=0.7u
+l=0.45u
+w=0.72u
 ng=1
 m=1
 model=sg13_hv_nmos

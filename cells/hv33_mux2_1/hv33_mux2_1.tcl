@@ -5,19 +5,19 @@ namespace eval mux {
     # the PMOS below it in the list.
     variable devices {
         MN1 0.3 0.45   MP1 1.1 0.40
-        MN2 0.7 0.60   MP2 1.5 0.55
+        MN2 0.72 0.45  MP2 1.55 0.40
         MN4 0.3 0.45   MP4 0.6 0.40
         MN5 0.3 0.45   MP5 0.6 0.40
-        MN3 0.7 0.60   MP3 1.5 0.55
+        MN3 0.72 0.45  MP3 1.55 0.40
         MN6 0.87 0.45  MP6 1.91 0.40
     }
 
     # Diffusion contacts and gate columns from left to right. A number is
     # room beyond Cnt.f: M moves away from MN4 to make room for the select
-    # crossing, and Y moves right so that its pin reaches a Metal2 track.
-    variable row {SN MN1 SUPPLY_LEFT MN2 A0N MN4 0.24 M MN5 A1N MN3 SUPPLY_RIGHT MN6 0.15 Y}
+    # crossing.
+    variable row {SN MN1 SUPPLY_LEFT MN2 A0N MN4 0.24 M MN5 A1N MN3 SUPPLY_RIGHT MN6 Y}
 
-    variable sites 13
+    variable sites 12
     variable wire 0.16
     variable column [dict create]
     variable cut [dict create]
@@ -278,11 +278,21 @@ foreach {n p} {MN2 MP2 MN3 MP3} {
     hv33::poly_contact $x $data_low
     hv33::poly_contact $x $data_high
 }
-# The pins reach the Metal2 tracks at x = 1.68 and 4.56.
+# The pins reach the Metal2 tracks at x = 1.20 and 4.56. A1's landings
+# pass over the right supply column between its two contacts, so that part
+# of the pin stops M1.b short of them, and Metal1 caps on the two poly
+# contacts complete it.
+set metal_space 0.18          ;# M1.b
 set bottom [expr {$data_low - $half_cut - $end}]
 set top [expr {$data_high + $half_cut + $end}]
-hv33::pin A0 [expr {[mux::centre MN2] - $half_cut}] $bottom [expr {1.68 + $landing}] $top input signal 1
-hv33::pin A1 [expr {[mux::centre MN3] - $half_cut}] $bottom [expr {4.56 + $landing}] $top input signal 2
+hv33::pin A0 [expr {1.20 - $landing}] $bottom [expr {[mux::centre MN2] + $half_cut}] $top input signal 1
+set x [mux::centre MN3]
+set supply_low [expr {min([mux::top MN3], [mux::top MN6]) - $edge + $end + $metal_space}]
+set supply_high [expr {max([mux::bottom MP3], [mux::bottom MP6]) + $edge - $end - $metal_space}]
+mux::cap $x $data_low
+mux::cap $x $data_high
+hv33::pin A1 [expr {$x - $half_cut}] [expr {max($bottom, $supply_low)}] [expr {4.56 + $landing}] \
+    [expr {min($top, $supply_high)}] input signal 2
 
 # TRANSMISSION GATES
 # SN drops into MN4 and climbs beside the S jumper to MP5. S climbs into MP4
@@ -318,7 +328,7 @@ mux::cap $m_pad_x $m_y
 # OUTPUT INVERTER AND Y
 lassign [mux::edges MP6] x1 x2
 hv33::rect poly $x1 $hv33::nmos_top $x2 $hv33::pmos_bottom
-# The pin reaches the Metal2 track at x = 6.00.
-hv33::pin Y [mux::cut_left Y] [expr {$low - $end}] [expr {6.00 + $landing}] [expr {$high + $end}] output signal 4
+# The pin reaches the Metal2 track at x = 5.52.
+hv33::pin Y [mux::cut_left Y] [expr {$low - $end}] [expr {5.52 + $landing}] [expr {$high + $end}] output signal 4
 
 hv33::finish

@@ -8,12 +8,25 @@ namespace eval drv {
     variable centre 30.72
 
     # COLUMNS OF THE INNER STAGES
-    # Phase splitter, keeper, middle inverter and latch share one pitch, so
-    # each NMOS gate lies under its PMOS gate. The first contact is placed so
-    # that the A column of the true half falls on a Metal2 track.
+    # Ten gates on one pitch, so each NMOS gate lies under its PMOS gate. The
+    # first contact is placed so that the first gate of the true half, that
+    # of the input inverter, falls on the Metal2 track of the A pin.
     variable pitch 0.83
-    variable first 0.85
+    variable first 1.265
     variable inner_tie 10.235
+
+    # FINGER WIDTHS OF THE INNER STAGES
+    variable input_p 1.91
+    variable input_n 0.715
+    variable split_p 1.885
+    variable split_n 0.84
+    variable pass_p 1.91
+    variable pass_n 0.645
+    variable keeper_p 0.665
+    variable middle_p 1.73
+    variable middle_n 0.74
+    variable latch_p 1.855
+    variable latch_n 0.74
 
     # COLUMNS OF THE OUTPUT STAGE
     variable pmos_pitch 0.78
@@ -25,12 +38,14 @@ namespace eval drv {
     # CHANNEL LEVELS
     variable band_low 1.30       ;# local links and the M1P and M1N buses
     variable band_high 1.56
-    variable strip_low 1.74      ;# Metal1 strips on the gate contacts of the keepers and latches
+    variable strip_low 1.74      ;# Metal1 strips on the gate contacts of the keeper and latches
     variable bus_low 1.39        ;# gate bus of the output stage
     variable bus_high 2.13
     variable gate_bar_low 1.81   ;# poly joining the output PMOS gates
     variable bar_low 2.11        ;# poly joining the PMOS gates of the inner stages
     variable bar_high 2.31
+    variable tie_low 1.21        ;# poly from VDD to the pass gate's NMOS gates
+    variable tie_high 1.41
 
     # METAL2
     variable vss_strap_top 0.68
@@ -38,7 +53,8 @@ namespace eval drv {
     variable vdd_strap_outer 2.94
     variable plate_low 0.92
     variable plate_high 2.70
-    variable tracks {1.93 2.34 2.75 3.16}   ;# crossings of M1P, M1N, XP and XN
+    variable tracks {1.93 2.34 2.75 3.16}   ;# crossings of M1P, M1N, XP and AN
+    variable jumper 1.43                    ;# XN between the pass gate's outer contacts
 
     variable side 1
 }
@@ -74,7 +90,7 @@ proc drv::window {kind w} {
 # width halfway between each pair. At a contact between two widths the
 # narrower diffusion spans it and the wider one stops Gat.d short of the
 # narrower gate, as in hv33::strip. Returns each contact's u and cut window.
-proc drv::strip {kind start pitch widths length} {
+proc drv::segment {kind start pitch widths length} {
     set diff [expr {$kind eq "n" ? "hvndiff" : "hvpdiff"}]
     set fet [expr {$kind eq "n" ? "hvnfet" : "hvpfet"}]
     set contact [expr {$kind eq "n" ? "hvndc" : "hvpdc"}]
@@ -124,10 +140,35 @@ proc drv::strip {kind start pitch widths length} {
     return $contacts
 }
 
+# A row of gate slots, where an empty width leaves the slot without a device
+# and breaks the diffusion. Returns one entry for each contact position, empty
+# where no diffusion reaches it.
+proc drv::strip {kind start pitch widths length} {
+    set count [llength $widths]
+    set contacts [lrepeat [expr {$count + 1}] {}]
+    set i 0
+    while {$i < $count} {
+        if {[lindex $widths $i] eq ""} {
+            incr i
+            continue
+        }
+        set j $i
+        while {$j < $count && [lindex $widths $j] ne ""} {
+            incr j
+        }
+        set k $i
+        foreach contact [segment $kind [expr {$start + $i * $pitch}] $pitch [lrange $widths $i [expr {$j - 1}]] $length] {
+            lset contacts $k $contact
+            incr k
+        }
+        set i $j
+    }
+    return $contacts
+}
+
 # Metal1 over a contact, from y1 to y2 at least
-proc drv::column {contact y1 y2} {
+proc drv::column {contact y1 y2 {half 0.13}} {
     lassign $contact u low high
-    set half [expr {$hv33::cut / 2.0 + $hv33::metal_end}]
     rect metal1 [expr {$u - $half}] [expr {min($y1, $low - $hv33::metal_end)}] \
         [expr {$u + $half}] [expr {max($y2, $high + $hv33::metal_end)}]
 }
@@ -184,6 +225,17 @@ proc drv::half {s} {
     variable pitch
     variable first
     variable inner_tie
+    variable input_p
+    variable input_n
+    variable split_p
+    variable split_n
+    variable pass_p
+    variable pass_n
+    variable keeper_p
+    variable middle_p
+    variable middle_n
+    variable latch_p
+    variable latch_n
     variable pmos_pitch
     variable pmos_first
     variable nmos_pitch
@@ -191,6 +243,7 @@ proc drv::half {s} {
     variable end_tie
     variable band_low
     variable band_high
+    variable strip_low
     variable bus_low
     variable bus_high
     variable gate_bar_low
@@ -204,74 +257,114 @@ proc drv::half {s} {
     set true [expr {$s < 0}]
     set h $hv33::row_height
     set half_cut [expr {$hv33::cut / 2.0}]
+    set band_middle [expr {($band_low + $band_high) / 2.0}]
+    set strip_contact [expr {$strip_low + $hv33::metal_end + $half_cut}]
 
     # INNER STRIPS
-    # PMOS: splitter (2), keeper (1), middle inverter (5), latch (3).
-    # NMOS: splitter (2), keeper (1), middle inverter (4); then the latch (3)
-    # on its own diffusion, because the fifth PMOS of the middle inverter has
-    # no NMOS below it. The middle PMOS are narrowed to 1.67, which delays
-    # the falling output so that Y and YN stay within 10 ps at ss.
-    set splitter_n [expr {$true ? 0.435 : 0.6}]
-    set widths_p {0.955 0.955 1.91 1.67 1.67 1.67 1.67 1.67 1.91 1.91 1.91}
-    set widths_n [list $splitter_n $splitter_n 0.87 0.87 0.87 0.87 0.87 "" 0.87 0.87 0.87]
+    # True half: input inverter (2), splitter (2), middle inverter (5) and
+    # latch (1). Complement half: pass gate (2), the PMOS keeper on XN (1), an
+    # empty slot, middle inverter and latch. The fifth PMOS of the middle
+    # inverter has no NMOS below it, so the latch NMOS has its own diffusion.
+    set m [lrepeat 5 $middle_p]
+    set mn [lrepeat 4 $middle_n]
+    if {$true} {
+        set widths_p [list $input_p $input_p $split_p $split_p {*}$m $latch_p]
+        set widths_n [list $input_n $input_n $split_n $split_n {*}$mn "" $latch_n]
+        set sources {0 2 4 6 8 10}
+        set drains {1 3 5 7 9}
+    } else {
+        set widths_p [list $pass_p $pass_p $keeper_p "" {*}$m $latch_p]
+        set widths_n [list $pass_n $pass_n "" "" {*}$mn "" $latch_n]
+        set sources {3 4 6 8 10}
+        set drains {0 1 2 5 7 9}
+    }
     set p [strip p $first $pitch $widths_p 0.40]
-    set n [strip n $first $pitch [lrange $widths_n 0 6] 0.45]
-    lappend n {*}[strip n [expr {$first + 8 * $pitch}] $pitch [lrange $widths_n 8 10] 0.45]
+    set n [strip n $first $pitch $widths_n 0.45]
     set gate {}
-    for {set k 1} {$k <= 11} {incr k} {
+    for {set k 1} {$k <= 10} {incr k} {
         dict set gate $k [expr {$first + ($k - 0.5) * $pitch}]
     }
     set c {}
-    for {set k 0} {$k <= 11} {incr k} {
+    for {set k 0} {$k <= 10} {incr k} {
         dict set c $k [expr {$first + $k * $pitch}]
     }
 
-    # Sources strap to their rails and drains span the channel.
-    set sources [expr {$true ? {3 5 7 9 11} : {1 3 5 7 9 11}}]
-    set drains [expr {$true ? {0 1 2 4 6 8 10} : {0 2 4 6 8 10}}]
+    # Sources strap to their rails and drains span the channel. The two
+    # columns beside the A pin are narrowed to the cut, to keep M1.b from it.
+    # The source column of a narrow PMOS reaches down past its lower Via1.
+    set via_low [expr {$vdd_strap_inner + 0.16 - 0.145}]
     foreach k $sources {
-        column [lindex $p $k] [lindex $p $k 1] $h
-        column [lindex $n $k] 0 [lindex $n $k 2]
+        set half [expr {$true && $k == 0 ? $half_cut : 0.13}]
+        if {[lindex $p $k] ne ""} {
+            column [lindex $p $k] [expr {min([lindex $p $k 1], $via_low)}] $h $half
+        }
+        if {[lindex $n $k] ne ""} {
+            column [lindex $n $k] 0 [lindex $n $k 2] $half
+        }
     }
     foreach k $drains {
-        column [lindex $n $k] [lindex $n $k 1] [lindex $p $k 2]
+        set half [expr {$true && $k == 1 ? $half_cut : 0.13}]
+        column [lindex $n $k] [lindex $n $k 1] [lindex $p $k 2] $half
     }
 
     # INNER GATES
     # The pass gate's gates are tied in drv::centre.
-    for {set k 1} {$k <= 11} {incr k} {
+    for {set k 1} {$k <= 10} {incr k} {
         set g [dict get $gate $k]
+        set wp [lindex $widths_p [expr {$k - 1}]]
         set wn [lindex $widths_n [expr {$k - 1}]]
-        set pmos_bottom [lindex [band p [lindex $widths_p [expr {$k - 1}]]] 0]
-        if {$true && $k <= 2} {
+        if {$wp eq "" || (!$true && $k <= 2)} {
             continue
         }
-        if {$wn eq ""} {
-            rect poly [expr {$g - 0.2}] $bar_low [expr {$g + 0.2}] $pmos_bottom
-            continue
+        set pmos_bottom [lindex [band p $wp] 0]
+        if {$wn ne ""} {
+            set low [expr {[lindex [band n $wn] 1] + $hv33::poly_end}]
+        } elseif {!$true && $k == 3} {
+            set low [expr {$strip_contact - $half_cut - $hv33::poly_over_cut}]
+        } else {
+            set low $bar_low
         }
-        set nmos_top [lindex [band n $wn] 1]
-        rect poly [expr {$g - 0.2}] [expr {$nmos_top + $hv33::poly_end}] [expr {$g + 0.2}] $pmos_bottom
+        rect poly [expr {$g - 0.2}] $low [expr {$g + 0.2}] $pmos_bottom
     }
-    rect poly [expr {[dict get $gate 4] - 0.2}] $bar_low [expr {[dict get $gate 8] + 0.2}] $bar_high
-    rect poly [expr {[dict get $gate 9] - 0.2}] $bar_low [expr {[dict get $gate 11] + 0.2}] $bar_high
+    if {$true} {
+        rect poly [expr {[dict get $gate 1] - 0.2}] $bar_low [expr {[dict get $gate 2] + 0.2}] $bar_high
+        rect poly [expr {[dict get $gate 3] - 0.2}] $bar_low [expr {[dict get $gate 4] + 0.2}] $bar_high
+    }
+    rect poly [expr {[dict get $gate 5] - 0.2}] $bar_low [expr {[dict get $gate 9] + 0.2}] $bar_high
 
-    # SPLITTER LINK AND M1 BUS
-    set link_from [expr {$true ? [dict get $c 2] : [dict get $c 0]}]
-    rect metal1 [expr {$link_from - 0.13}] $band_low [expr {[dict get $gate 4] + $half_cut}] $band_high
-    poly_contact [dict get $gate 4] [expr {($band_low + $band_high) / 2.0}]
+    # LOCAL LINKS AND M1 BUS
+    # In the true half they take AN from the input inverter to the splitter
+    # and XP to the middle inverter. In the complement half they take XN from
+    # the pass gate to its middle inverter.
+    if {$true} {
+        rect metal1 [expr {[dict get $c 1] - $half_cut}] $band_low [expr {[dict get $gate 3] + $half_cut}] $band_high
+        poly_contact [dict get $gate 3] $band_middle
+        poly_contact [dict get $gate 1] $band_middle
+        set link_from [dict get $c 3]
+    } else {
+        set link_from [dict get $c 2]
+    }
+    rect metal1 [expr {$link_from - 0.13}] $band_low [expr {[dict get $gate 5] + $half_cut}] $band_high
+    poly_contact [dict get $gate 5] $band_middle
     set junction [expr {$inner_tie + 0.48}]
-    rect metal1 [expr {[dict get $c 4] - 0.13}] $band_low $junction $band_high
+    rect metal1 [expr {[dict get $c 5] - 0.13}] $band_low $junction $band_high
 
     # GATE CONTACTS OF THE KEEPER AND LATCH
-    foreach k {3 10} {
-        poly_contact [dict get $gate $k] [expr {$drv::strip_low + 0.05 + $half_cut}]
+    poly_contact [dict get $gate 10] $strip_contact
+    if {!$true} {
+        poly_contact [dict get $gate 3] $strip_contact
     }
 
     # SUPPLY VIAS OF THE INNER STAGES
+    # The narrow source column beside the A pin has none.
     foreach k $sources {
+        if {$true && $k == 0} {
+            continue
+        }
         set u [dict get $c $k]
-        via $u 0.485
+        if {[lindex $n $k] ne ""} {
+            via $u 0.485
+        }
         via $u [expr {$vdd_strap_inner + 0.16}]
         via $u [expr {$vdd_strap_inner + 0.58}]
     }
@@ -282,7 +375,7 @@ proc drv::half {s} {
         set x2 [x [expr {$u + 0.96}]]
         tie_column [expr {min($x1, $x2)}]
     }
-    set bands [list [list [expr {$first - 0.37}] $inner_tie] [list [expr {$inner_tie + 0.96}] $end_tie]]
+    set bands [list [list 0.48 $inner_tie] [list [expr {$inner_tie + 0.96}] $end_tie]]
     foreach pair $bands {
         lassign $pair u1 u2
         set x1 [x $u1]
@@ -365,64 +458,81 @@ proc drv::m2_pin {name x1 y1 x2 y2 index} {
 # CENTRE
 # The pass gate's NMOS gates reach VDD on a Metal1 column down from the
 # centre n-tap, and its PMOS gates reach VSS on one up from the substrate
-# tie. Both run in poly under the XP and A columns, and A runs in poly between
-# them to the inverter gates of the complement half.
+# tie. Both run in poly, just above the NMOS and just below the PMOS, under
+# the pass gate's contact columns.
 proc drv::centre {} {
     variable side 1
     variable centre
     variable first
     variable pitch
+    variable bar_low
+    variable bar_high
+    variable tie_low
+    variable tie_high
+    variable pass_p
+    variable pass_n
     tie_column [expr {$centre - 0.48}]
+    set reach [expr {$first + 1.5 * $pitch + 0.2}]
 
-    # VSS TO THE PMOS GATES
-    rect metal1 0.02 0.5 0.18 2.73
-    poly_contact 0.10 2.60
-    rect poly -2.295 2.50 0.25 2.70
+    # GATE STUBS
+    set nmos_top [lindex [hv33::nmos_band $pass_n] 1]
+    set pmos_bottom [lindex [hv33::pmos_band $pass_p] 0]
     foreach k {1 2} {
-        set g [expr {-($first + ($k - 0.5) * $pitch)}]
-        rect poly [expr {$g - 0.2}] 2.50 [expr {$g + 0.2}] [expr {[lindex [hv33::pmos_band 0.955] 0] - $hv33::poly_end}]
+        set g [expr {$first + ($k - 0.5) * $pitch}]
+        rect poly [expr {$g - 0.2}] $nmos_top [expr {$g + 0.2}] $tie_high
+        rect poly [expr {$g - 0.2}] $bar_low [expr {$g + 0.2}] $pmos_bottom
     }
 
-    # VDD TO THE NMOS GATES
-    rect metal1 -0.36 1.01 -0.20 $hv33::row_height
-    poly_contact -0.28 1.14
-    rect poly -2.32 0.925 -0.13 1.125
+    # VSS TO THE PMOS GATES
+    set y [expr {($bar_low + $bar_high) / 2.0}]
+    rect metal1 -0.18 0.5 -0.02 [expr {$y + 0.13}]
+    poly_contact -0.10 $y
+    rect poly -0.25 $bar_low $reach $bar_high
 
-    # A
-    set a [expr {-($first + $pitch)}]
-    poly_contact $a 1.55
-    rect poly $a 1.47 [expr {$first + 1.5 * $pitch + 0.2}] 1.63
+    # VDD TO THE NMOS GATES
+    set y [expr {($tie_low + $tie_high) / 2.0}]
+    rect metal1 0.20 [expr {$y - 0.13}] 0.36 $hv33::row_height
+    poly_contact 0.28 $y
+    rect poly 0.13 $tie_low $reach $tie_high
 }
 
 # CROSSINGS
+# M1P and M1N reach the latch gates of the other half, XP the keeper and AN
+# the pass gate. XN joins the pass gate's two outer contacts.
 proc drv::crossings {} {
     variable side 1
     variable first
     variable pitch
     variable tracks
-    lassign $tracks m1p m1n xp xn
-    set c0 $first
-    set c2 [expr {$first + 2 * $pitch}]
-    set c4 [expr {$first + 4 * $pitch}]
+    variable jumper
+    lassign $tracks m1p m1n xp an
+    foreach k {0 1 2 3 5} {
+        set c$k [expr {$first + $k * $pitch}]
+    }
     set g3 [expr {$first + 2.5 * $pitch}]
     set g10 [expr {$first + 9.5 * $pitch}]
 
-    wire $m1p -$c4 $g10
-    via -$c4 $m1p
+    wire $m1p -$c5 $g10
+    via -$c5 $m1p
     gate_strip $g10 $m1p
 
-    wire $m1n -$g10 $c4
-    via $c4 $m1n
+    wire $m1n -$g10 $c5
+    via $c5 $m1n
     gate_strip -$g10 $m1n
 
-    wire $xp -$c2 $g3
-    via -$c2 $xp
-    via -$c0 $xp
+    wire $xp -$c3 $g3
+    via -$c3 $xp
     gate_strip $g3 $xp
 
-    wire $xn -$g3 $c0
-    via $c0 $xn
-    gate_strip -$g3 $xn
+    # The narrow AN column of the true half widens to V1.c around its via.
+    wire $an -$c1 $c1
+    rect metal1 [expr {-$c1 - 0.105}] [expr {$an - 0.145}] [expr {-$c1 + 0.105}] [expr {$an + 0.145}]
+    via -$c1 $an
+    via $c1 $an
+
+    wire $jumper $c0 $c2
+    via $c0 $jumper
+    via $c2 $jumper
 }
 
 # SUPPLY STRAPS
@@ -453,9 +563,10 @@ drv::crossings
 drv::straps
 
 # INPUT
-# The A column of the true half is on the Metal2 track at x = 29.04, free of
-# Metal2 at the Metal1 tracks y = 1.05 and 1.47.
-set a [expr {$drv::centre - $drv::first - $drv::pitch}]
+# The A pin lies over the gate of the input inverter's first finger, on the
+# Metal2 track at x = 29.04, free of Metal2 at the Metal1 tracks y = 1.05 and
+# 1.47.
+set a [expr {$drv::centre - $drv::first - $drv::pitch / 2.0}]
 hv33::pin A [expr {$a - 0.13}] 0.44 [expr {$a + 0.13}] 4.18 input signal 1
 
 hv33::finish

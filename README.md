@@ -18,7 +18,7 @@ Run the project's own tests, which end with a line `N passed, N failed`:
 
     make test
 
-`benches/outdrv.sp` loads the output driver as the laser driver's switch does (2 kOhm in parallel with 250 fF on each output) and `benches/outdrv_post.tcl` reads its swing, edges, skew, crossing level and supply-current step from the waveforms; signoff runs it for the specification's outdrv rows. `benches/retention.sp` checks that the flip-flop and the latch hold their value at their DC operating point with the clock stopped, each case in its own DC sweep that releases a forced storage node; signoff runs it as the specification's retention rows. The fanout-of-four bench of the inverter, on its schematic at tt and ss and on its extracted layout at tt, runs with `make fo4`. `make mux-hold` switches the select of the extracted multiplexer with both data inputs high and with both low at tt and ss, and checks that its output holds. `benches/mux_balance_check.tcl` holds its delays from S and from the data inputs, read from the Liberty, to within 15 % of each other (doc/hv33_mux2_1.rst). Every ngspice run of the project takes its set-up from `tech/spice.tcl`: the model sections, seed, temperature and supply of signoff's own decks, with each include as an absolute, quoted path. `make kit-comparison` sets the cells beside the kit's own (doc/kit_comparison.rst). `make update` copies the rebuilt LEF, Liberty, Verilog, kit comparison and block timing report over the committed files after a change.
+`benches/outdrv.sp` loads the output driver as the laser driver's switch does (2 kOhm in parallel with 250 fF on each output) and `benches/outdrv_post.tcl` reads its swing, edges, skew, crossing level and supply-current step from the waveforms; signoff runs it for the specification's outdrv rows. `benches/outdrv_supply.sp` gives the average supply currents of the driver with A alternating at 622 Mbps and the current of an output held high, from which its straps are sized (doc/row_template.rst, section Output driver). It is run by hand through `benches/run_bench.tcl`. `make input-load` drives the driver's pin A from an x1 multiplexer at ss and, beside it, a capacitor of A's capacitance in the committed ss Liberty, and fails if a 20 to 80 % edge of the multiplexer's output is more than 15 % slower into the driver than the same edge into the capacitor (`benches/outdrv_load.sp`, `benches/outdrv_load_check.tcl`). The characteriser drives A from an ideal source, so the Liberty does not show this load. `benches/retention.sp` checks that the flip-flop and the latch hold their value at their DC operating point with the clock stopped, each case in its own DC sweep that releases a forced storage node; signoff runs it as the specification's retention rows. The fanout-of-four bench of the inverter, on its schematic at tt and ss and on its extracted layout at tt, runs with `make fo4`. `make mux-hold` switches the select of the extracted multiplexer with both data inputs high and with both low at tt and ss, and checks that its output holds. `make mux-select` reads the multiplexer's delays from a rising and from a falling select to each edge of its output from the rebuilt Liberty at tt and ss, and `benches/mux_select_check.tcl` holds their difference, which sets the widths of the serial bits, below its limit (doc/hv33_mux2_1.rst). Every ngspice run of the project takes its set-up from `tech/spice.tcl`: the model sections, seed, temperature and supply of signoff's own decks, with each include as an absolute, quoted path. `make kit-comparison` sets the cells beside the kit's own (doc/kit_comparison.rst). `make update` copies the rebuilt LEF, Liberty, Verilog, kit comparison and block timing report over the committed files after a change.
 
 The txfront block is described in doc/txfront.rst. `make rtl-sim` runs its RTL in Icarus and compares the serial output with an independent Tcl PRBS7 generator, and `make synth` maps it onto hv33 cells with Yosys. `make block` places and routes it with OpenROAD (`block/pnr.tcl`), merges its GDS with KLayout (`block/merge.py`) and runs the tap-pitch check `block/tap_pitch.tcl`, which fails if any point of a row lies farther than 10 um from a substrate-tie column of that row. The columns of every cell, the taps' and the output driver's five, are found in its GDS by `tech/tie_columns.py` (`make tie-columns`). `make timing` runs `block/sta_rate.tcl` in OpenSTA at tt and ss with the block's parasitics and writes the highest clock and bit rate with the limiting path to `build/block/txfront_timing.txt`, whose committed copy is doc/txfront_timing.txt. It fails when the SPEF is missing. `make timing-prelayout` does the same on the synthesised netlist without parasitics.
 
