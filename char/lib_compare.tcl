@@ -1,56 +1,10 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] tech liberty_read.tcl]
+
 proc fail {message} {
     puts stderr "lib_compare: $message"
     exit 1
-}
-
-# STATEMENTS OF A LIBERTY FILE
-# Returns {groups name value} for every attribute, in file order, where
-# groups is the chain of group headers above it.
-proc statements {path} {
-    if {![file isfile $path]} {
-        error "no Liberty file at $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {/\*.*?\*/} $text "" text
-    regsub -all {\\\n} $text " " text
-    set pieces [regexp -all -inline -- {[^{};]*[{};]} $text]
-    if {[string trim [string range $text [string length [join $pieces ""]] end]] ne ""} {
-        error "text after the last statement in $path"
-    }
-    set result {}
-    set groups {}
-    foreach piece $pieces {
-        set mark [string index $piece end]
-        set body [string trim [string range $piece 0 end-1]]
-        if {$mark eq "\{"} {
-            if {![regexp {^(\w+)\s*\((.*)\)$} $body -> name argument]} {
-                error "cannot read the group header \"$body\" in $path"
-            }
-            lappend groups "$name ([string trim $argument])"
-        } elseif {$mark eq "\}"} {
-            if {$body ne "" || [llength $groups] == 0} {
-                error "unbalanced braces in $path"
-            }
-            set groups [lrange $groups 0 end-1]
-        } elseif {[regexp {^(\w+)\s*:\s*(.*)$} $body -> name value]} {
-            lappend result [list $groups $name [string trim $value {" }]]
-        } elseif {[regexp {^(\w+)\s*\((.*)\)$} $body -> name value]} {
-            lappend result [list $groups $name [string map {\" "" , " "} $value]]
-        } else {
-            error "cannot read the statement \"$body\" in $path"
-        }
-    }
-    if {[llength $groups]} {
-        error "unclosed group in $path"
-    }
-    if {[llength $result] == 0} {
-        error "no statement in $path"
-    }
-    return $result
 }
 
 # KIND OF A FIGURE
@@ -58,7 +12,7 @@ proc statements {path} {
 # rise_constraint), its indices and a leakage group's value the group's
 # name and their own; every other attribute its own name.
 proc kind {groups name} {
-    set table [lindex [split [lindex $groups end] " "] 0]
+    set table [lindex $groups end 0]
     if {$name eq "values"} {
         return $table
     }
@@ -68,13 +22,17 @@ proc kind {groups name} {
     return $name
 }
 
+proc path {groups} {
+    return [join [lmap group $groups {format "%s (%s)" {*}$group}] " / "]
+}
+
 # MAIN
 if {$argc != 2} {
     fail "usage: tclsh char/lib_compare.tcl COMMITTED REBUILT"
 }
 if {[catch {
-    set old [statements [lindex $argv 0]]
-    set new [statements [lindex $argv 1]]
+    set old [liberty_read::statements [lindex $argv 0]]
+    set new [liberty_read::statements [lindex $argv 1]]
 } message]} {
     fail $message
 }
@@ -86,9 +44,9 @@ set worst [dict create]
 foreach a $old b $new {
     lassign $a groups name value
     lassign $b groups_new name_new value_new
-    set where "[join $groups { / }] / $name"
+    set where "[path $groups] / $name"
     if {$groups ne $groups_new || $name ne $name_new} {
-        fail "$where stands against [join $groups_new { / }] / $name_new"
+        fail "$where stands against [path $groups_new] / $name_new"
     }
     set numbers [expr {[llength $value] > 0 && [llength $value] == [llength $value_new]}]
     foreach x $value y $value_new {
