@@ -126,7 +126,7 @@ an S path leaves the edge of S unknown. ``make mux-select`` runs it on
 Verilog models of the rebuilt Liberty in ``build/lib`` at tt and ss, and
 ``tests/test_mux_select.tcl`` runs it on the committed Liberty.
 
-.. list-table:: Delays to Y in ps. The drawn cell's from ``make mux-select`` on ``build/lib`` (``char/characterise.tcl`` at tt and ss), the 13-site cell's from the committed ``lib/`` read the same way
+.. list-table:: Delays to Y in ps, from ``make mux-select``: the drawn cell's on the Liberty of commit 259dd0a, the 13-site cell's on that of commit 444d790, read the same way
    :header-rows: 1
 
    * - arc
