@@ -154,6 +154,9 @@ clones on two cores (``taskset -c 0,1 bash .ci/run``):
    * - 9c66736
      - the same, with a window for each load
      - 13.63
+   * - ae47b2c
+     - the same, with the driver behind an input inverter and the 12-site MUX2
+     - 11.67
 
 Single-corner runs at tt of ``char/characterise.tcl`` on commit d4d73c4
 took 4.2 s of one core for the inverter (11 ngspice runs), 62 s for the
@@ -247,14 +250,15 @@ energy is a small difference of the supply charge and the load's share.
 
 The two buffers still to come have one arc each, 14 table rows a corner.
 
-The whole ``.ci/run`` took 21.48 minutes on two cores in a fresh clone at
-commit 9c66736 (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), with
-signoff hv33 passing. Its stages took 0.17 minutes for the views and the
-block, 13.63 for the characterisation, 1.88 for our tests, 0.18 for the
-benches and 5.57 for signoff. At commit cc2db48 it had taken 46.05
-minutes. This is the two-core figure that the design review and
-``signoff/pending`` refer to. The decks of that run took 832 s of processor
-time at tt and 784 s at ss.
+The whole ``.ci/run`` took 19.03 minutes on two cores in a fresh clone at
+commit ae47b2c (``HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), with
+signoff hv33 passing. Its stages took 0.15 minutes for the views and the
+block, 11.67 for the characterisation, 1.70 for our tests, 0.63 for the
+benches and 4.85 for signoff, and its decks 762 s of processor time at tt
+and 624 s at ss. This is the two-core figure that the design review and
+``signoff/pending`` refer to. The same run took 21.48 minutes at commit
+9c66736, with the new windows and the old driver, and 46.05 minutes at
+commit cc2db48, before them.
 
 Tests
 -----

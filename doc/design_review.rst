@@ -71,7 +71,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - Characterisation with 7 by 7 constraint tables and bisection to 1 ps takes 3,822 runs a corner for the flip-flop alone, 28 to 96 minutes as one serial job.
      - high
      - 3 by 3 constraint tables, each bisection inside one ngspice process starting from its neighbour's answer (8 steps), and table points spread over the cores.
-     - ``.ci/run`` prints the stage "characterisation", and the characterisation note gives its measured time, 13.63 minutes on two cores at commit 9c66736 (section Run time, and row P8). Each constraint row is one ngspice process whose points are searched by bisection, the first in a 2.4 ns window of 12 steps and each later one from its neighbour's answer in a 200 ps window of 8 steps. ``tests/test_bisection.tcl`` covers a hand case, answers just past each window limit, a pass below a fail and a run with no operating point, and ``tests/test_constraint_sweep.tcl`` compares a setup time and a pulse width with a stepped-edge simulation. The two-core time of the whole ``.ci/run`` is in row P8, and the room it leaves for the block benches is still open (``plan:ci:two_core_budget``).
+     - ``.ci/run`` prints the stage "characterisation", and the characterisation note gives its measured time, 11.67 minutes on two cores at commit ae47b2c (section Run time, and row P8). Each constraint row is one ngspice process whose points are searched by bisection, the first in a 2.4 ns window of 12 steps and each later one from its neighbour's answer in a 200 ps window of 8 steps. ``tests/test_bisection.tcl`` covers a hand case, answers just past each window limit, a pass below a fail and a run with no operating point, and ``tests/test_constraint_sweep.tcl`` compares a setup time and a pulse width with a stepped-edge simulation. The two-core time of the whole ``.ci/run`` is in row P8, and the room it leaves for the block benches is still open (``plan:ci:two_core_budget``).
    * - 13
      - A row that ends in a logic cell leaves too little NWell and ThickGateOx beyond its last active for NW.c1 and TGO.a, and the top row's NWell passes the edge by only 0.31 um.
      - high
@@ -176,7 +176,7 @@ hv33 is a 3.3 V standard-cell library on the thick-oxide devices of IHP SG13G2, 
      - Characterisation took 33 to 37 minutes of a 46.05-minute two-core ``.ci/run``, which left no room for the block benches.
      - high
      - Every load of a table row gets a window of its own, as long as its own output needs to settle, so the tenth of a short ramp is held only that long. Nothing is coarser and no tolerance is looser. ``make lib`` prints the processor time of each corner's decks by cell and kind.
-     - The two-core ``.ci/run`` at commit 9c66736, 21.48 minutes with 13.63 for the characterisation and signoff hv33 passing, whose ``rebuilt`` check compares the committed Liberty with the rebuilt one (the characterisation note, section Run time). ``tests/test_run_time.tcl``. The block benches do not fit it yet (``plan:ci:two_core_budget``).
+     - The two-core ``.ci/run`` at commit ae47b2c, 19.03 minutes with 11.67 for the characterisation and signoff hv33 passing, whose ``rebuilt`` check compares the committed Liberty with the rebuilt one (the characterisation note, section Run time). ``tests/test_run_time.tcl``. The block benches do not fit it yet (``plan:ci:two_core_budget``).
    * - R2.7
      - Relaxing the driver's step outside the ramp would coarsen its output edge, which comes several hundred ps after a short ramp.
      - low
