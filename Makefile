@@ -119,7 +119,7 @@ BLOCK_VIEWS := build/block/txfront.odb build/block/txfront.def build/block/txfro
 
 block: build/block/txfront.gds tap-pitch
 
-$(BLOCK_VIEWS) &: build/block/txfront_synth.v block/pnr.tcl block/taps.tcl build/block/tie_columns.txt tech/tracks.tcl tech/hv33_site.lef tech/cells.tcl signoff/hv33.toml lib/hv33_tt.lib $(CELLS:%=lef/%.lef) | build/block
+$(BLOCK_VIEWS) &: build/block/txfront_synth.v block/pnr.tcl block/taps.tcl block/tie_table.tcl build/block/tie_columns.txt tech/tracks.tcl tech/hv33_site.lef tech/cells.tcl signoff/hv33.toml lib/hv33_tt.lib $(CELLS:%=lef/%.lef) | build/block
 	rm -f $(BLOCK_VIEWS)
 	NETLIST=$< OUT=build/block TIE_TABLE=build/block/tie_columns.txt openroad -exit -no_init block/pnr.tcl > build/block/pnr.log 2>&1 || { tail -n 5 build/block/pnr.log; exit 1; }
 
@@ -135,7 +135,7 @@ build/block/tie_columns.txt: $(CELLS:%=build/gds/%.gds) tech/tie_columns.py | bu
 	rm -f $@
 	$(or $(PYTHON_EXE),python3) tech/tie_columns.py --out $@ --command "make tie-columns (tech/tie_columns.py on build/gds)" $(CELLS:%=build/gds/%.gds) > /dev/null
 
-tap-pitch: build/block/tie_columns.txt build/block/txfront.odb block/tap_pitch.tcl
+tap-pitch: build/block/tie_columns.txt build/block/txfront.odb block/tap_pitch.tcl block/tie_table.tcl
 	TIE_TABLE=build/block/tie_columns.txt ODB=build/block/txfront.odb openroad -no_init -no_splash -exit block/tap_pitch.tcl
 
 # HIGHEST CLOCK RATE

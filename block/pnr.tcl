@@ -27,6 +27,7 @@ if {[catch {exec tclsh $root/tech/cells.tcl $root/signoff/hv33.toml} cells]} {
 }
 file mkdir $out
 source $root/block/taps.tcl
+source $root/block/tie_table.tcl
 
 # FLOORPLAN NUMBERS
 # In database units of 1 nm. The core starts two Metal1 pitches above the
@@ -48,23 +49,18 @@ set driver_cell hv33_outdrv
 # TIE COLUMNS
 # The tap's column and the driver's outer ones, in nm from the cell's side,
 # from the table that tech/tie_columns.py reads off the cells' GDS.
-proc tie_columns {path cell} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[lindex $line 0] eq $cell} {
-            set values [lrange $line 1 end]
-            if {[llength $values] < 3 || [llength $values] % 2 == 0} {
-                fail "$path: no tie column of $cell in: $line"
-            }
-            return [lmap value $values {expr {round($value * 1000)}}]
-        }
-    }
-    fail "$path holds no line for $cell"
+if {[catch {tie_table::load $tie_table} ties]} {
+    fail $ties
 }
-set tap_column [lrange [tie_columns $tie_table $tap] 1 2]
-set driver_columns [tie_columns $tie_table $driver_cell]
+proc tie_columns {ties cell} {
+    if {![dict exists $ties $cell] || [llength [lindex [dict get $ties $cell] 1]] == 0} {
+        fail "the tie table lists no tie column of $cell"
+    }
+    lassign [dict get $ties $cell] width columns
+    return [lmap value [list $width {*}$columns] {expr {round($value * 1000)}}]
+}
+set tap_column [lrange [tie_columns $ties $tap] 1 2]
+set driver_columns [tie_columns $ties $driver_cell]
 set driver_tie_inset [lindex $driver_columns 1]
 if {[lindex $driver_columns 0] - [lindex $driver_columns end] != $driver_tie_inset} {
     fail "the driver's outer tie columns in $tie_table are not drawn alike from both sides"

@@ -20,60 +20,10 @@ proc count {number noun} {
     return "$number $noun[expr {$number == 1 ? "" : "s"}]"
 }
 
+source [file join [file dirname [file normalize [info script]]] tie_table.tcl]
+
 proc um {value dbu} {
     return [format %.3f [expr {double($value) / $dbu}]]
-}
-
-# TIE TABLE
-# Returns a dict of master -> {width {left right ...}} in um.
-proc read_table {path} {
-    if {$path eq ""} {
-        fail "TIE_TABLE is not set"
-    }
-    if {![file isfile $path] || [catch {open $path} handle]} {
-        fail "no tie table $path"
-    }
-    set text [read $handle]
-    close $handle
-
-    set table [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        set name [lindex $fields 0]
-        set values [lrange $fields 1 end]
-        set usable [expr {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name] && [llength $values] % 2 == 1}]
-        foreach value $values {
-            if {![string is double -strict $value] || $value < 0} {
-                set usable 0
-            }
-        }
-        if {!$usable} {
-            fail "$path line $number: unparsed line: $line"
-        }
-        set width [lindex $values 0]
-        set columns [lrange $values 1 end]
-        set previous 0
-        foreach {left right} $columns {
-            if {$left < $previous || $right <= $left || $right > $width} {
-                fail "$path line $number: columns must be ordered and lie inside the cell: $line"
-            }
-            set previous $right
-        }
-        if {[dict exists $table $name]} {
-            fail "$path line $number: $name is listed twice"
-        }
-        dict set table $name [list $width $columns]
-    }
-    if {[dict size $table] == 0} {
-        fail "$path lists no cell"
-    }
-    return $table
 }
 
 # DATABASE
@@ -226,7 +176,12 @@ proc row_reach {row_left row_right columns} {
 }
 
 # MAIN
-set table [read_table [setting TIE_TABLE]]
+if {[setting TIE_TABLE] eq ""} {
+    fail "TIE_TABLE is not set"
+}
+if {[catch {tie_table::load [setting TIE_TABLE]} table]} {
+    fail $table
+}
 lassign [read_database] block source
 set dbu [$block getDbUnitsPerMicron]
 set doubled_limit [expr {round(2 * $reach * $dbu)}]

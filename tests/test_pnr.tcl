@@ -30,3 +30,11 @@ case pnr_missing_tie_table_fails {
     lassign [run openroad -exit -no_init $script] code output
     expr {$code == 1 && [string match "*pnr: cannot read *no_such_ties.txt*" $output]}
 }
+
+case pnr_garbled_tie_table_fails {
+    set ::env(NETLIST) $cases/txfront_no_latch.v
+    set ::env(OUT) [scratch pnr_garbled_ties]
+    set ::env(TIE_TABLE) $test_root/tests/cases/tap_pitch/ties_garbled.txt
+    lassign [run openroad -exit -no_init $script] code output
+    expr {$code == 1 && [string match "*pnr: *ties_garbled.txt line *: unparsed line*" $output]}
+}
