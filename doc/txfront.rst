@@ -7,6 +7,8 @@ inverter form each new bit, the latch hv33_dlxtn_1 holds the odd bit
 through the high half of the clock, hv33_mux2_1 takes the clock on S, and
 hv33_outdrv drives Y and YN. The clock and reset come straight from the
 ports until the buffers, the tie and the lock-up detector are built.
+Until the lock-up detector is built, only RESET_B takes the generator out
+of its lock-up state.
 
 .. list-table:: Ports of txfront
    :header-rows: 1
